@@ -1,0 +1,41 @@
+# jinreq: second-order 4-bit switched-capacitor delta-sigma modulator IP (SKY130).
+#
+#   make typ       the dc bench at typical: the whole modulator on transistors, logic by d_cosim
+#   make corners   the same at every corner of the specification
+#   make test      what CI runs: build everything from source, then signoff run on each
+#                  configuration in signoff/ (only its last line, SIGNOFF PASS, signs off)
+#   make bench B=ota1 CORNER=ss_1v62_m40    one bench at one corner, while working
+SHELL    := bash
+CONFIG   := signoff/jinreq.toml
+CORNERS  := tt_1v80_27 ss_1v62_m40 ff_1v98_85
+CORNER   ?= tt_1v80_27
+B        ?= dc
+# the d_cosim library of the logic: build/cosim/jinreq_cosim.so
+include rtl/cosim.mk
+
+.PHONY: all build gen typ corners bench test clean
+
+all: build
+
+# everything made from source: the logic library and the generated unit array (compared
+# with the committed netlist by signoff's rebuilt check)
+build: cosim gen
+
+gen:
+	python3 tools/gen_dac_array.py build/gen/dac_array.spice
+
+typ: build
+	signoff sim $(CONFIG) dc --corner tt_1v80_27
+
+corners: build
+	for c in $(CORNERS); do signoff sim $(CONFIG) dc --corner $$c || exit 1; done
+
+bench: build
+	signoff sim $(CONFIG) $(B) --corner $(CORNER)
+
+test: build
+	@echo "== open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending || true
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

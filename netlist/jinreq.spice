@@ -1,0 +1,45 @@
+* jinreq: the whole modulator (top level; decks .include it with int1, int2, flash and dac).
+* Second-order loop of the architecture: I1 (int1) -> O2 (int2, with the feed-forward of I1)
+* -> 15-comparator flash -> logic (thermometer ones count, ReQ, coarse and fine DWA, run by
+* Verilator through d_cosim) -> segmented DAC switches -> int1. One clock generator makes
+* every phase; one bias network biases both OTAs from the 10 uA bench current.
+* The logic is the only digital part: its inputs are the comparators' rail-to-rail outputs
+* (each also loaded by a real gate in flash) and the clock generator's lclk; its outputs
+* drive the dac_switch input inverters (a bridge never drives an analog block directly)
+* and the output pins y3..y0.
+.subckt jinreq vinp vinn vrefp vrefn vcm vcmi ibias clk rst_n y3 y2 y1 y0 vdd vss
+XCLK clk p1 p1d p1b p1db p2 p2d p2b p2db latch lclk vdd vss clkgen
+XBIAS ibias vbn1 vbp1 vbcn1 vbcp1 vbn2 vbp2 vbcn2 vbcp2 vdd vss bias
+XI1 vinp vinn o1p o1n cpp0 cpp1 cpp2 cpp3 fpp0 fpp1 fpp2 fpp3 fpp4 fpp5 fpp6
++ cpn0 cpn1 cpn2 cpn3 fpn0 fpn1 fpn2 fpn3 fpn4 fpn5 fpn6
++ vcm vcmi p1 p1d p1b p1db p2 p2d p2b p2db vbn1 vbp1 vbcn1 vbcp1 vdd vss int1
+XI2 o1p o1n o2p o2n vcm vcmi p1 p1d p1b p1db p2 p2d p2b p2db vbn2 vbp2 vbcn2 vbcp2 vdd vss int2
+XQ o2p o2n vrefp vrefn latch q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss flash
+XD sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 p1d p1db p2d p2db vrefp vrefn vcm
++ cpp0 cpp1 cpp2 cpp3 fpp0 fpp1 fpp2 fpp3 fpp4 fpp5 fpp6
++ cpn0 cpn1 cpn2 cpn3 fpn0 fpn1 fpn2 fpn3 fpn4 fpn5 fpn6 vdd vss dac
+* ---- logic: jinreq_logic (rtl/) through d_cosim, one input and one output vector
+* (first node of a bracket = MSB): in {rst_n, lclk, therm[14:0]}, out {sel[10:0], y[3:0]};
+* therm[0] is comparator 1, the lowest threshold. Thresholds of the bridges at vdd/2.
+.model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
+.model toanalog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
+.model jinreq_logic d_cosim simulation="$ROOT/build/cosim/jinreq_cosim.so" delay=1n
+ABIN [rst_n lclk q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1]
++ [d_rst d_lclk d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] tologic
+ALOGIC [d_rst d_lclk d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0]
++ [d_s10 d_s9 d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0 d_y3 d_y2 d_y1 d_y0] jinreq_logic
+ABOUT [d_s10 d_s9 d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0 d_y3 d_y2 d_y1 d_y0]
++ [sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 y3 y2 y1 y0] toanalog
+* estimated wire loads of the select lines (logic to the DAC switch row, about 200 um each)
+Cw_sel0 sel0 vss 10f
+Cw_sel1 sel1 vss 10f
+Cw_sel2 sel2 vss 10f
+Cw_sel3 sel3 vss 10f
+Cw_sel4 sel4 vss 10f
+Cw_sel5 sel5 vss 10f
+Cw_sel6 sel6 vss 10f
+Cw_sel7 sel7 vss 10f
+Cw_sel8 sel8 vss 10f
+Cw_sel9 sel9 vss 10f
+Cw_sel10 sel10 vss 10f
+.ends jinreq
