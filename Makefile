@@ -17,12 +17,13 @@ include rtl/cosim.mk
 
 all: build
 
-# everything made from source: the logic library and the generated unit array (compared
-# with the committed netlist by signoff's rebuilt check)
+# everything made from source: the logic library, the generated unit array and quant deck
+# (compared with the committed files by signoff's rebuilt check)
 build: cosim gen
 
 gen:
 	python3 tools/gen_dac_array.py build/gen/dac_array.spice
+	python3 tools/gen_quant.py build/gen/quant.sp
 
 typ: build
 	signoff sim $(CONFIG) dc --corner tt_1v80_27

@@ -11,13 +11,18 @@
 .param xin=0.25 tramp=2u tstart=1u
 Vvdd vdd 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd})
 .include benches/jinreq_tb.inc
+* KLU (no .noise here) and the dc bench's tolerances (reltol 2e-3, chgtol 1e-13; see the
+* design notes): a 50 mV common-mode window needs no more
+.options klu reltol=2e-3 chgtol=1e-13
 .control
 set num_threads=1
 save v(vdd) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 tran 2n 30u 0 5n
 let cm1 = (v(xdut.o1p) + v(xdut.o1n))/2
 let cm2 = (v(xdut.o2p) + v(xdut.o2n))/2
-meas tran t90 when v(vdd)={0.9*vdd} rise=1
+meas tran vfinal find v(vdd) at=29u
+let v90 = 0.9*vfinal
+meas tran t90 when v(vdd)=$&v90 rise=1
 * end of phase 2 of each cycle: just before the clock's rising edge (clock rises at T/4 + nT)
 let werr = 0
 let tlast = 0
@@ -42,7 +47,5 @@ if tlast gt 28.5u
   echo "Error: the output common modes had not settled within 50 mV by the end of the run"
 end
 echo "settle_us = $&st"
-meas tran cm1_end find cm1 at=29.5u
-meas tran cm2_end find cm2 at=29.5u
 .endc
 .end

@@ -15,9 +15,13 @@
 * Standard-Vt nfet_01v8 with long L (DR-6): at ss_1v62_m40 Vt is about 0.67 V against
 * Vgs = 0.8 V, moderate inversion, about 16 uA each at the start of evaluation: ample for a
 * decision well inside 20 ns, and gm/Id near 15/V, which shrinks the latch's offset as seen
-* at the input. Offset: four devices add, sigma(Vt) = 3.36 mV um / sqrt(W L) each, so
-* W L = 4 um^2 gives 1.68 mV a device and 3.4 mV at the input (budget 4.5 mV) from the
-* input devices alone; the quant bench's 10 samples show about 5.6 mV in all (open);
+* at the input. Offset: sigma(Vt) = 3.36 mV um / sqrt(W L), 1.68 mV a device at W L = 4.
+* At threshold k the gates of inp/refp sit at one level and those of inn/refn at the other,
+* (2k - 16) x 40 mV apart; at the ends (0.52 and 1.08 V) the low pair is nearly off, and
+* the threshold moves by 2.0 mV per mV of Vt of each high device and 0.06-0.09 of each low
+* one (sensitivity run, comparator 1): 2 sqrt(2) x 1.68 = 4.75 mV at the ends, 2 x 1.68 =
+* 3.4 mV in the middle. Larger inputs were tried (W=5 L=1.2): their kick grew with their
+* gate area and raised the nominal errors more than the offset fell (see the replica).
 * nfet_01v8 (3.36 mV um) beats nfet_01v8_lvt (5.46 mV um) for the same gate load.
 XM1 dl inp cs vss sky130_fd_pr__nfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2 dr inn cs vss sky130_fd_pr__nfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -31,6 +35,9 @@ XM4 dl rng cs vss sky130_fd_pr__nfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.5
 * with 0.15 pF here. On the bare tap (5-11 kohm, 0.5 pF) thresholds grew by up to 0.19 step
 * at typical; with 0.25 pF by up to 0.21 step, with 0.15 pF and 1 pF taps by under 0.13
 * step (the tap itself moves too, so the replica's capacitor is the smaller one).
+* With W=5 L=1.2 inputs, 3 x RMS of the nominal errors at typical was 0.71, 0.43, 0.38 and
+* 0.86 step with 0.06, 0.10, 0.15 and 0.25 pF here: the end comparators want more, the
+* middle ones less, and 0.15 pF stays the best single value.
 * res_high_po_1p41 L=3.2: 1.01 kohm; MIM 8.66 x 8.66 um: 0.15 pF. No DC current flows.
 XRRP refp rpg vss sky130_fd_pr__res_high_po_1p41 l=3.2
 XCRP rpg vss sky130_fd_pr__cap_mim_m3_1 W=8.66 L=8.66 mult=1
@@ -39,11 +46,14 @@ XCRN rng vss sky130_fd_pr__cap_mim_m3_1 W=8.66 L=8.66 mult=1
 * tail switch: W=2 keeps cs within about 50 mV of vss while the four inputs draw their current
 XMT cs clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- regenerative latch ---------------------------------------------------------------------
-* cross-coupled nfets on top of the input drains: L=0.3 for matching (their offset is divided
-* by the input pairs' gain before it reaches the input)
-XMNL ol or dl vss sky130_fd_pr__nfet_01v8 L=0.3 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNR or ol dr vss sky130_fd_pr__nfet_01v8 L=0.3 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* cross-coupled pfets: L=0.3 likewise; they act last, after the input pairs' gain
+* cross-coupled nfets on top of the input drains: their Vt moves the threshold by 0.33 mV
+* per mV (comparator 1), the input pairs' gain before the latch; at W=1 L=0.3 (6.1 mV
+* each) they added 2.9 mV to the 4.75 mV of the inputs. W=2 L=0.6: 3.06 mV each, 1.4 mV
+* at the input; decision at 4 mV 1.45 ns at typical, 2.25 ns at ss_1v62_m40
+XMNL ol or dl vss sky130_fd_pr__nfet_01v8 L=0.6 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNR or ol dr vss sky130_fd_pr__nfet_01v8 L=0.6 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cross-coupled pfets: they act last, after the input pairs' gain; a 10 mV shift of either
+* moved the threshold by under 0.3 mV, so W=1 L=0.3 stays
 XMPL ol or vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPR or ol vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * precharge pfets (clk low): outputs and input drains to vdd, so each decision starts clean;

@@ -29,6 +29,16 @@ from `signoff sim` runs at the corner named, unless a note says otherwise.
   0.7 mV of 1.6 V until the first code differed at a threshold (scratch run, typical
   corner). chgtol 1e-12 was also tried and rejected: the outputs differed by 57 mV by the
   third cycle.
+- **The first whole `signoff run` timed the dc bench out** at its 25-minute allowance: with
+  every bench of the run sharing the eight cores, each corner's 256 cycles took over 30
+  minutes. Fix for now: the dc bench may take 60 minutes; the run itself is over the
+  architecture's 20 minutes a corner and stays listed (DR-10 in the review table).
+- **The startup bench's 90 % point was never found**: `{0.9*vdd}` inside `.control` is not a
+  parameter expression there. Fix: the 90 % level is taken from the supply's final value.
+- **Power-up leaves both OTAs' outputs at the rail for about ten cycles** (startup bench,
+  typical): the CMFB control node starts at 0 V, the folding sinks are off, and the SC CMFB
+  moves the control node only by a share of the error each cycle. The common modes come within
+  50 mV 15.4 us after the supply reaches 90 % (limit 20 us); kept, with this margin noted.
 - **ngspice control blocks read `>` and `<` as redirections.** `if a > b` wrote stray files.
   Fix: `gt` and `lt` in every deck.
 
@@ -58,6 +68,48 @@ from `signoff sim` runs at the corner named, unless a note says otherwise.
 - **Bench scripting**: scalars of one ngspice plot vanish after the next analysis, and a
   warning about a vector missing from the current plot voids the run. Fix: scalars carried as
   `set` variables, checks done in the same plot, no `par()` in `meas`, no duplicate names.
+
+## Flash quantizer (comparator, ladder, flash; bench quant)
+
+- **A NAND SR latch wired straight to the StrongARM outputs gave +-6 mV of hysteresis**: its gate
+  capacitance depends on the last decision. Fix: an inverter on each StrongARM output, then a
+  NOR latch.
+- **ngspice's default reltol of 1e-3 moved decisions by several mV**, which looked like
+  hysteresis. Fix: reltol 1e-4 in the quant deck.
+- **Kickback made a threshold gain error of 1-5 %**: when the tail turns on, each input gate
+  gives up charge in proportion to its own voltage, and the signal and reference gates cancel
+  only with equal source impedances. Fix (partial): a replica RC (about 1 kohm, 0.15 pF) on the
+  reference inputs and 1 pF on each ladder tap; nominal errors at most 0.13 segment at all
+  three corners. Tried: bare tap with 0.5 pF (0.19 segment), 0.25 pF replica with 0.5 pF taps
+  (0.33), 0.25 pF replica with 2 pF taps (0.21), kept 0.15 pF with 1 pF (0.13).
+- **Comparators k and 16-k share both taps and kick each other's references**, so coarse and
+  fine ramps disagreed. Fix: the bench ramps comparators 1..8 while 9..15 sit below their
+  thresholds, then the other half, the states each has in the flash.
+- **The first quant bench took 5.5 minutes a sample.** Fix: a coarse pass, then a fine pass
+  (0.01 segment a clock) across each threshold; still about 110 s a sample (target 90).
+- **quant_thr, attempt 1: 0.490 segment** (mean of 10 fixed-seed samples at typical, limit
+  0.4): the comparator's random offset came out near 5.6 mV sigma against the 4.5 mV budget
+  (the input devices alone give 3.4 mV; the W=1 L=0.3 latch devices and the kickback mismatch
+  add the rest).
+- **quant_thr, attempt 2: 0.418 segment** (mean of 10, range 0.328-0.663; nominal 3 x RMS at
+  typical / ss / ff 0.197 / 0.154 / 0.222). A sensitivity run (10 mV of Vt on each device in
+  turn, comparator 1) showed: the two input devices whose gates sit at the high level move the
+  threshold 2.0 mV per mV, their low-level partners only 0.06-0.09 (nearly off at 0.52 V), the
+  latch nfets 0.33, everything else under 0.06. Tried: inputs W=5 L=1.2 with the latch nfets
+  W=2 L=0.6 (nominal 3 x RMS rose from 0.254 to 0.383: larger gates take more kick); the replica
+  capacitor swept 0.06/0.10/0.25 pF with those inputs (0.71/0.43/0.86: the end comparators want
+  a larger capacitor and the middle ones a smaller one). Kept: the latch nfets alone at W=2
+  L=0.6 (2.9 mV of offset down to about 1.4 mV). The input pairs (2 sqrt 2 x 1.68 = 4.75 mV
+  at the end comparators) are now the wall: a larger input area needs larger tap capacitors or
+  an isolating resistance on all four inputs so that both sides see the same network. In
+  sample 1 comparator 3 is off by 0.57 segment (about 5 sigma) in both attempts; not yet
+  explained.
+- **The quant bench was rewritten with three search passes** (12, 1.6, then 0.4 mV a period,
+  64 periods against 94) and each comparator's partner held at the input the flash gives it
+  (the first cut held it 10-60 mV below its threshold, a kick unlike the flash's). Wall time
+  did not fall (126 s against 131 s a sample, idle core): decisions near a threshold, where the
+  latch regenerates slowly, set it. DR-10's 90 s a sample is open; next: a bisection of about
+  nine steps, and idle comparators held far from their thresholds in the decision-time pass.
 
 ## Clock generator (clkgen)
 
