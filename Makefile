@@ -1,7 +1,7 @@
 # jinreq: second-order 4-bit switched-capacitor delta-sigma modulator IP (SKY130).
 #
 #   make typ       the dc bench at typical: the whole modulator on transistors, logic by d_cosim
-#   make corners   the same at every corner of the specification
+#   make corners   the same at every corner of the specification (make -j3 corners: side by side)
 #   make test      what CI runs: build everything from source, then signoff run on each
 #                  configuration in signoff/ (only its last line, SIGNOFF PASS, signs off)
 #   make bench B=ota1 CORNER=ss_1v62_m40    one bench at one corner, while working
@@ -13,7 +13,7 @@ B        ?= dc
 # the d_cosim library of the logic: build/cosim/jinreq_cosim.so
 include rtl/cosim.mk
 
-.PHONY: all build gen typ corners bench test clean
+.PHONY: all build gen typ corners bench test clean $(addprefix corner-,$(CORNERS))
 
 all: build
 
@@ -28,8 +28,11 @@ gen:
 typ: build
 	signoff sim $(CONFIG) dc --corner tt_1v80_27
 
-corners: build
-	for c in $(CORNERS); do signoff sim $(CONFIG) dc --corner $$c || exit 1; done
+# one run folder a corner, so that `make -j3 corners` runs them side by side
+corners: $(addprefix corner-,$(CORNERS))
+
+$(addprefix corner-,$(CORNERS)): corner-%: build
+	signoff sim $(CONFIG) dc --corner $* --out build/signoff/dc_$*
 
 bench: build
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
