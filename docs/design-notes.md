@@ -1,7 +1,10 @@
 # jinreq design notes
 
-Each design failure met on the way, with its cause and fix. Figures are schematic figures
-from `signoff sim` runs at the corner named, unless a note says otherwise.
+Each design failure met on the way, with its cause and fix. Every figure here is a schematic
+figure (no model, nothing extracted) from a working `signoff sim` run of the bench that the
+note names (the block's own bench, or the whole modulator for the first section), at typical
+unless a corner is named; these runs were made while designing and are not kept. Figures
+said to come from CI are from `bash .ci/run` on a clean clone of 1d4f049.
 
 ## Whole modulator and integrators (int1, int2, dac, dac_switch, bootsw, jinreq)
 
