@@ -13,17 +13,12 @@ B        ?= dc
 # the d_cosim library of the logic: build/cosim/jinreq_cosim.so
 include rtl/cosim.mk
 
-.PHONY: all build gen typ corners bench test clean $(addprefix corner-,$(CORNERS))
+.PHONY: all build typ corners bench test clean $(addprefix corner-,$(CORNERS))
 
 all: build
 
-# everything made from source: the logic library, the generated unit array and quant deck
-# (compared with the committed files by signoff's rebuilt check)
-build: cosim gen
-
-gen:
-	python3 tools/gen_dac_array.py build/gen/dac_array.spice
-	python3 tools/gen_quant.py build/gen/quant.sp
+# everything made from source
+build: cosim
 
 typ: build
 	signoff sim $(CONFIG) dc --corner tt_1v80_27

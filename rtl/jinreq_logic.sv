@@ -32,29 +32,26 @@ module jinreq_logic (
     dwa #(.K(4)) u_dwa_c (.clk(clk), .rst_n(rst_n), .code(c_d),  .sel(selc_d));
     dwa #(.K(7)) u_dwa_f (.clk(clk), .rst_n(rst_n), .code(fp_d), .sel(self_d));
 
+    // Reset clears only the ReQ error and the DWA pointers; the code and the
+    // selects keep following the flash, so the DAC reads 2Y - 15 in reset too.
     always_ff @(posedge clk) begin
-        if (!rst_n) begin
-            sel <= '0;
-            y   <= '0;
-        end else begin
-            sel <= {self_d, selc_d};
-            y   <= y_d;
-        end
+        sel <= {self_d, selc_d};
+        y   <= y_d;
     end
 
 `ifndef SYNTHESIS
     // DAC value of the registered selects against the registered code:
-    // 2(4C + F') - 23 = 2Y - 15 units on every cycle out of reset.
+    // 2(4C + F') - 23 = 2Y - 15 units on every cycle, reset cycles included.
     function automatic int ones(input logic [10:0] v, input int lo, input int hi);
         int n = 0;
         for (int i = lo; i <= hi; i++) n += int'(v[i]);
         return n;
     endfunction
 
-    // valid: the registered selects and code come from a cycle out of reset
-    logic valid;
+    // valid: the registers have been loaded once
+    logic valid = 1'b0;
     always @(posedge clk) begin
-        valid <= rst_n;
+        valid <= 1'b1;
         if (valid) begin
             if (2 * (4 * ones(sel, 0, 3) + ones(sel, 4, 10)) - 23 != 2 * int'(y) - 15)
                 $error("jinreq_logic: DAC value %0d units, code %0d wants %0d",

@@ -10,7 +10,7 @@ jinreq cosim smoke test: jinreq_logic through d_cosim (Verilator), no kit models
 
 vdd vdd 0 {vdd}
 
-* reset held low for the first two lclk edges
+* reset held low for the first two lclk edges: the code and selects follow the flash
 vrst rst_a 0 pwl(0 0 1.2u 0 1.201u {vdd})
 
 * logic clock: rises 50 ns into each period (as lclk does after latch), 1 ns edges
@@ -93,7 +93,7 @@ set num_threads=1
 tran 1n 10.2u
 let tclk = 781.25e-9
 let nerr = 0
-let k = 1
+let k = 0
 * the ones count at the lclk edge of period k (k = 0, 1 in reset): the bubbled 9 counts 8
 compose want values 0 0 15 7 8 3 12 8 1 14 5 10 6
 while k lt 13
@@ -123,13 +123,11 @@ while k lt 13
   let dacu = 2 * (4 * nc + nf) - 23
   let yw = want[k]
   echo "cycle $&k: y = $&yv (expected $&yw), coarse $&nc, fine $&nf, sel = $&selword, dac_units = $&dacu"
-  if k gt 1
-    if yv ne yw
-      let nerr = nerr + 1
-    end
-    if dacu ne 2 * yv - 15
-      let nerr = nerr + 1
-    end
+  if yv ne yw
+    let nerr = nerr + 1
+  end
+  if dacu ne 2 * yv - 15
+    let nerr = nerr + 1
   end
   let k = k + 1
 end
