@@ -33,6 +33,7 @@ bench: build
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
 
 test: build
+	python3 -m pytest -q tests
 	@echo "== open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending || true
 	signoff run $(CONFIG)
 

@@ -13,7 +13,8 @@ vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 100n 1n 1n 389.625n 781.25n)
 rclk clks clk 50
 
-xdut clk p1 p1d p1b p1db p2 p2d p2b p2db latch lclk vdd 0 clkgen
+xdut clk vdd p1 p1d p1b p1db p2 p2d p2b p2db latch lclk rst vdd 0 clkgen
+crst rst 0 0.05p
 
 * the next stage of each output
 cp1 p1 0 0.5p

@@ -3,8 +3,8 @@
 * product), each through 10 ohm with 1 nF to ground; the input through 100 ohm a side with
 * the source's 10 pF anti-alias capacitor; CLK with 1 ns edges through 50 ohm; IBIAS 10 uA
 * with 10 Mohm in parallel; a 10 fF pin load on each output bit. The deck supplies vdd
-* (node vdd, source Vvdd) and the parameter xin (the DC input in full scale, FS = 0.8 V).
-.param vcm_v=0.8 vcmi_v=0.35 vrefp_v=1.2 vrefn_v=0.4 tclk=781.25n trst=1.5u
+* (node vdd, source Vvdd), the DC input xin in full scale (FS = 0.8 V) and the reset release trst.
+.param vcm_v=0.8 vcmi_v=0.35 vrefp_v=1.2 vrefn_v=0.4 tclk=781.25n
 Vrefp vrefp_s 0 {vrefp_v}
 Rrefp vrefp_s vrefp 10
 Crefp vrefp 0 1n

@@ -56,7 +56,7 @@ Rq2 q2s q2 50
 Vid  ais vcmi dc 0 ac 0
 Rida ais aip 10
 Rina vcmi ain 10
-Xa aip ain aop aon vcm p1 p2 vbn1 vbp1 vbcn1 vbcp1 vdd 0 ota1
+Xa aip ain aop aon vcm p1 p2 0 vbn1 vbp1 vbcn1 vbcp1 vdd 0 ota1
 Ca_s2p aop 0 0.375p     $ integrator: Cs2
 Ca_ffp aop 0 0.75p      $ integrator: Cff to OTA2's summing node
 Ca_wp  aop 0 0.1p       $ estimated wire load
@@ -74,7 +74,7 @@ Va_h  ah  ah0 dc {cmc0}
 La_h  xa.cmc ah 1e6
 
 * ---- xb: phase-1 network ------------------------------------------------------------
-Xb bip bin bop bon vcm q1 q2 vbn1 vbp1 vbcn1 vbcp1 vdd 0 ota1
+Xb bip bin bop bon vcm q1 q2 0 vbn1 vbp1 vbcn1 vbcp1 vdd 0 ota1
 Vtbp nbop bop dc 0 ac 0
 Vtbn nbon bon dc 0 ac 0
 Itbp 0 bop dc 0 ac 0
@@ -98,7 +98,7 @@ Vb_h  bh  bh0 dc {cmc0}
 Lb_h  xb.cmc bh 1e6
 
 * ---- xc: phase-2 network ------------------------------------------------------------
-Xc cip cin cop con vcm p1 p2 vbn1 vbp1 vbcn1 vbcp1 vddc 0 ota1
+Xc cip cin cop con vcm p1 p2 0 vbn1 vbp1 vbcn1 vbcp1 vddc 0 ota1
 Vtcp ncop cop dc 0 ac 0
 Vtcn ncon con dc 0 ac 0
 Itcp 0 cop dc 0 ac 0

@@ -57,7 +57,7 @@ Rq2 q2s q2 50
 Vid  ais vcmi dc 0 ac 0
 Rida ais aip 10
 Rina vcmi ain 10
-Xa aip ain aop aon vcm p1 p2 vbn2 vbp2 vbcn2 vbcp2 vdd 0 ota2
+Xa aip ain aop aon vcm p1 p2 0 vbn2 vbp2 vbcn2 vbcp2 vdd 0 ota2
 Ca_qp  aop 0 0.15p      $ flash: 15 comparator inputs
 Ca_wp  aop 0 0.1p       $ estimated wire load
 Ca_qn  aon 0 0.15p      $ flash: 15 comparator inputs
@@ -73,7 +73,7 @@ Va_h  ah  ah0 dc {cmc0}
 La_h  xa.cmc ah 1e6
 
 * ---- xb: phase-1 network ------------------------------------------------------------
-Xb bip bin bop bon vcm q1 q2 vbn2 vbp2 vbcn2 vbcp2 vdd 0 ota2
+Xb bip bin bop bon vcm q1 q2 0 vbn2 vbp2 vbcn2 vbcp2 vdd 0 ota2
 Vtbp nbop bop dc 0 ac 0
 Vtbn nbon bon dc 0 ac 0
 Itbp 0 bop dc 0 ac 0
@@ -97,7 +97,7 @@ Vb_h  bh  bh0 dc {cmc0}
 Lb_h  xb.cmc bh 1e6
 
 * ---- xc: phase-2 network ------------------------------------------------------------
-Xc cip cin cop con vcm p1 p2 vbn2 vbp2 vbcn2 vbcp2 vddc 0 ota2
+Xc cip cin cop con vcm p1 p2 0 vbn2 vbp2 vbcn2 vbcp2 vddc 0 ota2
 Vtcp ncop cop dc 0 ac 0
 Vtcn ncon con dc 0 ac 0
 Itcp 0 cop dc 0 ac 0

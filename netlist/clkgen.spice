@@ -78,7 +78,7 @@ Cw_out y vss 10f $ estimated wire load
 .ends clkgen_drv
 
 * ---- the generator ------------------------------------------------------------
-.subckt clkgen clk p1 p1d p1b p1db p2 p2d p2b p2db latch lclk vdd vss
+.subckt clkgen clk rst_n p1 p1d p1b p1db p2 p2d p2b p2db latch lclk rst vdd vss
 
 * input: CLK (through the source's 50 ohm) squared up, complement and true
 XIN0 clk ckb vdd vss clkgen_inv wn=0.84 wp=2
@@ -144,4 +144,8 @@ XS2 nsb n1g lkn vdd vss clkgen_nand2
 XS3 lkn lk vdd vss clkgen_inv wn=0.84 wp=2
 XO10 lk lclk vdd vss clkgen_drv
 Cw_n1g n1g vss 5f $ estimated wire load
+
+* reset for the OTAs' start-up presets
+XRST rst_n rst vdd vss clkgen_inv
+Cw_rst rst vss 20f $ estimated wire load
 .ends clkgen

@@ -9,7 +9,7 @@
 * Ci1 is negative feedback; the p-side Cs and DAC units sit on it.
 .subckt int1 vinp vinn o1p o1n cpp0 cpp1 cpp2 cpp3 fpp0 fpp1 fpp2 fpp3 fpp4 fpp5 fpp6
 + cpn0 cpn1 cpn2 cpn3 fpn0 fpn1 fpn2 fpn3 fpn4 fpn5 fpn6
-+ vcm vcmi p1 p1d p1b p1db p2 p2d p2b p2db vbn vbp vbcn vbcp vdd vss
++ vcm vcmi p1 p1d p1b p1db p2 p2d p2b p2db rst vbn vbp vbcn vbcp vdd vss
 * the capacitors: DAC units, Cs and Ci1 in one array (DR-4)
 XARR cpp0 cpp1 cpp2 cpp3 fpp0 fpp1 fpp2 fpp3 fpp4 fpp5 fpp6 csbp topp sump o1p
 + cpn0 cpn1 cpn2 cpn3 fpn0 fpn1 fpn2 fpn3 fpn4 fpn5 fpn6 csbn topn sumn o1n vss dac_array
@@ -29,5 +29,5 @@ XSTVN topn p1 vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 p
 XSTSP topp p2 sump vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
 XSTSN topn p2 sumn vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
 * the OTA: inp = n-side summing node, inn = p-side summing node (Ci1 from o1p to sump)
-XOTA sumn sump o1p o1n vcm p1 p2 vbn vbp vbcn vbcp vdd vss ota1
+XOTA sumn sump o1p o1n vcm p1 p2 rst vbn vbp vbcn vbcp vdd vss ota1
 .ends int1

@@ -5,7 +5,7 @@
 * onto the summing node of o2p), so that O2 moves the same way as I1 (kff > 0; the other way
 * the poles leave the unit circle). O2 does not move in phase 1: it is held for the comparators.
 * Second-stage capacitors are single MIMs (their errors are shaped by the first stage).
-.subckt int2 o1p o1n o2p o2n vcm vcmi p1 p1d p1b p1db p2 p2d p2b p2db vbn vbp vbcn vbcp vdd vss
+.subckt int2 o1p o1n o2p o2n vcm vcmi p1 p1d p1b p1db p2 p2d p2b p2db rst vbn vbp vbcn vbcp vdd vss
 * Cs2 = 0.375 pF: (13.54 + 0.15)^2 x 2 fF/um^2
 XCS2P t2p b2p sky130_fd_pr__cap_mim_m3_1 W=13.54 L=13.54 mult=1
 XCS2N t2n b2n sky130_fd_pr__cap_mim_m3_1 W=13.54 L=13.54 mult=1
@@ -36,5 +36,5 @@ Cw_s2n s2n vss 30f
 Cw_o2p o2p vss 50f
 Cw_o2n o2n vss 50f
 * the OTA: inp = n-side summing node, inn = p-side summing node (Ci2 from o2p to s2p)
-XOTA s2n s2p o2p o2n vcm p1 p2 vbn vbp vbcn vbcp vdd vss ota2
+XOTA s2n s2p o2p o2n vcm p1 p2 rst vbn vbp vbcn vbcp vdd vss ota2
 .ends int2

@@ -7,7 +7,7 @@
 * Currents (typical, 10 uA into the bias cell): tail 80 uA, each output branch 28 uA,
 * each folding sink 68 uA; 136 uA from vdd (0.245 mW at 1.8 V).
 * Junctions: shared-diffusion strips 0.29 um wide (ad = 0.29 W/nf x drain strips).
-.subckt ota1 inp inn outp outn vcm p1 p2 vbn vbp vbcn vbcp vdd vss
+.subckt ota1 inp inn outp outn vcm p1 p2 rst vbn vbp vbcn vbcp vdd vss
 
 * tail: 80 uA, 2 um of W per uA at L = 2 um as the bias diode (Vov near 0.18 V); long L for ro
 XMT  tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=160 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.4
@@ -78,6 +78,9 @@ XS2  rpb  p1  cmc vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 a
 XS4  rnb  p1  cmc vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS6  rpb  p2  vbn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS8  rnb  p2  vbn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* start-up preset of the CMFB node while reset is asserted
+XPR  cmc  rst  vbn  vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads
 Cw_tail tail vss 10f   $ estimated wire load

@@ -10,7 +10,7 @@
 * each folding sink 34 uA; 68 uA from vdd (0.122 mW at 1.8 V).
 * Its noise is shaped by the first integrator, so its input pair is small (low input C).
 * Junctions: shared-diffusion strips 0.29 um wide (ad = 0.29 W/nf x drain strips).
-.subckt ota2 inp inn outp outn vcm p1 p2 vbn vbp vbcn vbcp vdd vss
+.subckt ota2 inp inn outp outn vcm p1 p2 rst vbn vbp vbcn vbcp vdd vss
 
 * tail: 40 uA, 2 um of W per uA at L = 2 um as the bias diode (Vov near 0.18 V)
 XMT  tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=80 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
@@ -68,6 +68,9 @@ XS2  rpb  p2  cmc vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 a
 XS4  rnb  p2  cmc vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS6  rpb  p1  vbn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS8  rnb  p1  vbn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* start-up preset of the CMFB node while reset is asserted
+XPR  cmc  rst  vbn  vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads
 Cw_tail tail vss 10f   $ estimated wire load
