@@ -13,7 +13,7 @@ B        ?= dc
 # the d_cosim library of the logic: build/cosim/jinreq_cosim.so
 include rtl/cosim.mk
 
-.PHONY: all build typ corners bench test clean $(addprefix corner-,$(CORNERS))
+.PHONY: all build typ corners bench tone overload test clean $(addprefix corner-,$(CORNERS))
 
 all: build
 
@@ -31,6 +31,13 @@ $(addprefix corner-,$(CORNERS)): corner-%: build
 
 bench: build
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
+
+# long transistor runs outside CI, at typical and at the slow cold low-supply corner
+LONG_CORNERS := tt_1v80_27 ss_1v62_m40
+tone overload: %: $(addprefix long-%-,$(LONG_CORNERS))
+
+long-tone-% long-overload-%: build
+	signoff sim sweeps/long.toml $(word 2,$(subst -, ,$@)) --corner $* --out build/long/$(word 2,$(subst -, ,$@))_$*
 
 test: build
 	python3 -m pytest -q tests

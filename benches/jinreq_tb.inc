@@ -3,7 +3,8 @@
 * product), each through 10 ohm with 1 nF to ground; the input through 100 ohm a side with
 * the source's 10 pF anti-alias capacitor; CLK with 1 ns edges through 50 ohm; IBIAS 10 uA
 * with 10 Mohm in parallel; a 10 fF pin load on each output bit. The deck supplies vdd
-* (node vdd, source Vvdd), the DC input xin in full scale (FS = 0.8 V) and the reset release trst.
+* (node vdd, source Vvdd), the input sources Vinp and Vinn (nodes vinp_s, vinn_s) and the
+* reset release trst.
 .param vcm_v=0.8 vcmi_v=0.35 vrefp_v=1.2 vrefn_v=0.4 tclk=781.25n
 Vrefp vrefp_s 0 {vrefp_v}
 Rrefp vrefp_s vrefp 10
@@ -17,10 +18,8 @@ Ccm vcm 0 1n
 Vcmi vcmi_s 0 {vcmi_v}
 Rcmi vcmi_s vcmi 10
 Ccmi vcmi 0 1n
-Vinp vinp_s 0 {vcm_v + xin*0.4}
 Rinp vinp_s vinp 100
 Cinp vinp 0 10p
-Vinn vinn_s 0 {vcm_v - xin*0.4}
 Rinn vinn_s vinn 100
 Cinn vinn 0 10p
 Vclk clk_s 0 pulse(0 {vdd} {tclk/4} 1n 1n {tclk/2-1n} {tclk})

@@ -2,21 +2,23 @@ startup bench: the whole modulator from a supply ramp, clocks running, input at 
 * settle_us runs from the supply reaching 90 % to the first cycle from which on both output
 * common modes stay within 50 mV of VCM (read at the end of phase 2) and every 16-cycle
 * window of codes ending there has a mean within 1 % FS of +1/4. One code more or less in
-* 16 cycles moves that mean by 0.83 % FS. Reset is released 1 us after the 90 % point, as a
-* power-on reset would.
+* 16 cycles moves that mean by 0.83 % FS. Reset is released as the supply reaches 90 %, the
+* earliest that a power-on reset would.
 .include netlist/int1.spice
 .include netlist/int2.spice
 .include netlist/flash.spice
 .include netlist/dac.spice
 .include netlist/jinreq.spice
-.param xin=0.25 tstart=1u tramp=2u trst={tstart + 0.9*tramp + 1u}
+.param xin=0.25 tstart=1u tramp=2u trst={tstart + 0.9*tramp}
 Vvdd vdd 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd})
 .include benches/jinreq_tb.inc
+Vinp vinp_s 0 {vcm_v + xin*0.4}
+Vinn vinn_s 0 {vcm_v - xin*0.4}
 * KLU (no .noise here) and the dc bench's tolerances
 .options klu reltol=2e-3 chgtol=1e-13
 .control
 set num_threads=1
-save v(vdd) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(y0) v(y1) v(y2) v(y3)
+save v(vdd) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(y0) v(y1) v(y2) v(y3) v(vinp_s) v(vinn_s) v(vrefp_s) v(vrefn_s)
 tran 2n 31.5u 0 5n
 let cm1 = (v(xdut.o1p) + v(xdut.o1n))/2
 let cm2 = (v(xdut.o2p) + v(xdut.o2n))/2
