@@ -32,6 +32,26 @@ $(addprefix corner-,$(CORNERS)): corner-%: build
 bench: build
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
 
+# each block's shortest bench at the corners that no CI configuration visits
+CROSSINGS       := ff_1v62_85 ff_1v62_m40 ss_1v62_85 ss_1v98_m40 tt_1v62_85 sf_1v62_m40 \
+                   fs_1v62_m40 ss_1v62_m40_rclo ff_1v98_85_rchi
+CROSSED_BENCHES := ota1 ota2 quant comp sw clkgen
+CROSSED_RUNS    := $(foreach b,$(CROSSED_BENCHES),$(foreach c,$(CROSSINGS),crossed-$(b)_$(c)))
+
+.PHONY: crossed $(CROSSED_RUNS)
+
+# The runs go through a sub-make at -j2 whatever the caller's -j, to leave the shared cores
+# to others. A failed run is kept going and shows in the document as a row of its own.
+crossed:
+	$(MAKE) -j2 $(CROSSED_RUNS)
+	python3 sweeps/crossed.py --benches "$(CROSSED_BENCHES)" --crossings "$(CROSSINGS)"
+
+$(CROSSED_RUNS): crossed-%:
+	rm -rf build/crossed/$*
+	mkdir -p build/crossed
+	-signoff sim sweeps/crossed.toml $(firstword $(subst _, ,$*)) --corner $(patsubst $(firstword $(subst _, ,$*))_%,%,$*) \
+	    --samples 0 --out build/crossed/$* > build/crossed/$*.log 2>&1
+
 # long transistor runs outside CI, at typical and at the slow cold low-supply corner
 LONG_CORNERS := tt_1v80_27 ss_1v62_m40
 tone overload: %: $(addprefix long-%-,$(LONG_CORNERS))

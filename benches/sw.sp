@@ -1,5 +1,4 @@
-* sw bench: each switch type settling in its phase (design review DR-5), and the
-* comparator's decision time (DR-6)
+* sw bench: switch settling and bootsw terminal voltages
 * Every switch is closed by a 1 ns edge through 50 ohm at t = 5 ns and the held voltage is
 * read 370 ns later, the end of a phase (T/2 less the non-overlap). The source is the level
 * through the impedance it has in the modulator; the load is the capacitor the switch drives
@@ -21,7 +20,7 @@ Rgb gb_s gb 50
 * gate loads that the phase lines see elsewhere
 Cg g 0 0.5p
 Cgb gb 0 0.5p
-* ---- bootstrapped input switch
+* bootstrapped input switch
 V1a s1a 0 0.4
 R1a s1a i1a 100
 XB1a i1a o1a g gb vdd 0 bootsw
@@ -116,21 +115,6 @@ C1n d1n 0 0.6p
 .ic v(o1a)=0.8 v(o1b)=0.4 v(o1c)=0.5 v(o1d)=0.8 v(o2a)=0.8 v(o2b)=0.4 v(o2c)=0.5 v(o2d)=0.8
 .ic v(o3a)=0.8 v(o3b)=0.4 v(o3c)=0.5 v(o3d)=0.8 v(o4a)=0.8 v(o4b)=0.4 v(o4c)=0.5 v(o4d)=0.8 v(o4e)=0.75
 .ic v(d2p)=0.8 v(d2n)=0.8 v(d1p)=0.4 v(d1n)=1.2
-* ---- comparator decision time at 0.1 ladder step (4 mV) overdrive, input common mode 0.8 V
-* the first decision (100 ns) goes low, the second (300 ns) high, at 4 mV overdrive
-Vcip cip_s 0 pwl(0 0.798 200n 0.798 201n 0.802)
-Rcip cip_s cip 1k
-Ccip cip 0 0.25p
-Vcin cin_s 0 pwl(0 0.802 200n 0.802 201n 0.798)
-Rcin cin_s cin 1k
-Ccin cin 0 0.25p
-Vcrp crp 0 0.8
-Vcrn crn 0 0.8
-Vck ck_s 0 pulse(0 {vdd} 100n 1n 1n 100n 200n)
-Rck ck_s ck 50
-XCMP cip cin crp crn ck cq cqb vdd 0 comparator
-Ccq cq 0 5f
-Ccqb cqb 0 5f
 .control
 set num_threads=1
 tran 0.1n 500n
@@ -158,9 +142,6 @@ meas tran vd1n find v(d1n) at=376n
 meas tran vrpx find v(rp) at=376n
 meas tran vrnx find v(rn) at=376n
 meas tran vcmx find v(cm) at=376n
-* the second clock edge of the comparator, after one reset: q must rise (inputs above refs)
-meas tran tck when v(ck)={vdd/2} rise=2
-meas tran tq when v(cq)={vdd/2} rise=1 td=290n
 let e = 1e6/0.8
 let x_bootsw_0v4 = abs(v1a-0.4)*e
 echo "bootsw_0v4_err_ppm = $&x_bootsw_0v4"
@@ -240,7 +221,98 @@ if x_dac_vcm_n gt x_in_use
   let x_in_use = x_dac_vcm_n
 end
 echo "in_use_worst_err_ppm = $&x_in_use"
-let x_comp_tdec = (tq-tck)*1e9
-echo "comp_tdec_ns = $&x_comp_tdec"
+
+* bootsw terminal voltages
+* Settled values are the worst over the last 70 ns of the closed phase and the last 55 ns of
+* the open phase. Peaks take the whole run, edges included, and vdb is the worse of the two
+* diffusions to the bulk.
+let supply = vecmax(v(vdd))
+let closed_window = (time ge 300n)*(time le 370n)
+let open_window = (time ge 440n)*(time le 495n)
+let settled = closed_window + open_window
+let n_vdd = v(vdd)
+let n_vss = 0*time
+let n_clk = v(g)
+let n_clkb = v(gb)
+set devices = ( ms m1 m2 m3 m6 m4 m9 m5 m7 )
+set drains = ( in cb ct g cb x x x g )
+set gates = ( g clkb g x g g clk clk vdd )
+set sources = ( out vss vdd ct in cb cb vdd clk )
+set bulks = ( vss vss ct ct vss vss vss vdd vss )
+let x_stress = 0
+let x_peak = 0
+let k = 1
+while k le 9
+  set index = "$&k"
+  set device = $devices[$index]
+  set drain_node = $drains[$index]
+  set gate_node = $gates[$index]
+  set source_node = $sources[$index]
+  set bulk_node = $bulks[$index]
+  let worst = vector(10)*0
+  foreach copy a b c d
+    let n_in = v(i1$copy)
+    let n_out = v(o1$copy)
+    let n_ct = v(xb1{$copy}.ct)
+    let n_cb = v(xb1{$copy}.cb)
+    let n_g = v(xb1{$copy}.g)
+    let n_x = v(xb1{$copy}.x)
+    let vgs = abs(n_$gate_node - n_$source_node)
+    let vgd = abs(n_$gate_node - n_$drain_node)
+    let vds = abs(n_$drain_node - n_$source_node)
+    let vgb = abs(n_$gate_node - n_$bulk_node)
+    let vdb = abs(n_$drain_node - n_$bulk_node)
+    let vsb = abs(n_$source_node - n_$bulk_node)
+    let vjb = (vdb + vsb + abs(vdb - vsb))/2
+    let this = vector(10)
+    let this[0] = vecmax(vgs*settled)
+    let this[1] = vecmax(vgd*settled)
+    let this[2] = vecmax(vds*settled)
+    let this[3] = vecmax(vgb*settled)
+    let this[4] = vecmax(vjb*settled)
+    let this[5] = vecmax(vgs)
+    let this[6] = vecmax(vgd)
+    let this[7] = vecmax(vds)
+    let this[8] = vecmax(vgb)
+    let this[9] = vecmax(vjb)
+    let worst = (worst + this + abs(worst - this))/2
+  end
+  let s_gs = worst[0]
+  let s_gd = worst[1]
+  let s_ds = worst[2]
+  let s_gb = worst[3]
+  let s_db = worst[4]
+  let p_gs = worst[5]
+  let p_gd = worst[6]
+  let p_ds = worst[7]
+  let p_gb = worst[8]
+  let p_db = worst[9]
+  echo "boot_{$device}_vgs = $&s_gs"
+  echo "boot_{$device}_vgd = $&s_gd"
+  echo "boot_{$device}_vds = $&s_ds"
+  echo "boot_{$device}_vgb = $&s_gb"
+  echo "boot_{$device}_vdb = $&s_db"
+  echo "boot_{$device}_vgs_peak = $&p_gs"
+  echo "boot_{$device}_vgd_peak = $&p_gd"
+  echo "boot_{$device}_vds_peak = $&p_ds"
+  echo "boot_{$device}_vgb_peak = $&p_gb"
+  echo "boot_{$device}_vdb_peak = $&p_db"
+  let device_stress = vecmax(worst[0,2])
+  let device_peak = vecmax(worst[5,7])
+  let x_stress = (x_stress + device_stress + abs(x_stress - device_stress))/2
+  let x_peak = (x_peak + device_peak + abs(x_peak - device_peak))/2
+  let k = k + 1
+end
+let x_stress = x_stress/supply
+let x_peak = x_peak/supply
+
+* A window outside the run would read zero stress, so the ratios are then left unprinted.
+let windows = mean(closed_window)*mean(open_window)
+if windows gt 0
+  echo "boot_stress_ratio = $&x_stress"
+  echo "boot_peak_ratio = $&x_peak"
+else
+  echo "bootsw: a settled window lies outside the run"
+end
 .endc
 .end

@@ -1,27 +1,36 @@
-* bootsw: constant-Vgs (bootstrapped) nfet sampling switch with its boost capacitor.
-* Closed while clk is high: the boost capacitor, charged to vdd while the switch is open,
-* is put between the input and the switch gate, so Vgs stays near vdd for any input in
-* 0.4..1.2 V (design review DR-5: a plain gate is off at mid-supply at ss_1v62_m40).
-* Ports: in out clk clkb vdd vss. 'in' is the driven side (source or VCM), 'out' the capacitor.
+* bootsw: bootstrapped nfet sampling switch, closed while clk is high
 .subckt bootsw in out clk clkb vdd vss
-* main switch: W=4 gives about 300 ohm at Vgs = 1.5 V; with Cs = 2.25 pF that is 0.7 ns,
-* far below the 41 ns that 0.01 % settling in a 380 ns phase needs; L minimum for low charge.
+
+* main switch
 XMS in g out vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=0.87 pd=5.16 ps=7.74
-* boost capacitor: 200 fF MIM (about 40x the switch gate and node capacitance), so the gate
-* reaches vin + 0.95 vdd; c0 (top plate) on the boosted node ct, c1 on the bottom node cb.
+
+* boost capacitor, top plate on ct
 XCB ct cb sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 mult=1
-* open phase: cb to vss and ct to vdd recharge the boost capacitor.
+
+* recharge while open
 XM1 cb clkb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pfet with its well on ct: on while g is low, off once g = ct in the closed phase.
 XM2 ct g vdd ct sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* closed phase: ct onto the gate (gate clkb low), cb onto the input (gate g, follows the boost).
-XM3 g clkb ct ct sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* boost onto the gate while closed
+XM3 g x ct ct sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM6 cb g in vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* open phase: gate to vss through a cascode (XM7B, gate vdd) that keeps Vds of XM7 under vdd
-* while g is boosted to vin + vdd.
-XM7B g vdd gx vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM7 gx clkb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* estimated wire loads of the boosted nodes
+
+* gate of XM3
+* XM3's gate follows cb while closed and sits at vdd while open, so no terminal pair of
+* XM3 ever sees more than vdd. XM9 starts the turn-on before g has risen to open XM4.
+XM4 x g cb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM9 x clk cb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5 x clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* gate discharge into clk
+* The source sits on clk rather than vss, so Vds stays at vin while the gate is boosted. XM7
+* is lvt because it only conducts once clk has fallen a threshold below vdd, and until then
+* its Vds grows by the fall of clk.
+XM7 g vdd clk vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* estimated wire loads
 Cw_g g vss 2f
 Cw_ct ct vss 2f
+Cw_cb cb vss 2f
+Cw_x x vss 1f
 .ends bootsw
