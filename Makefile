@@ -4,24 +4,37 @@
 #   make corners   the same at every corner of the specification (make -j3 corners: side by side)
 #   make test      what CI runs: build everything from source, then signoff run on each
 #                  configuration in signoff/ (only its last line, SIGNOFF PASS, signs off)
+#   make dac-gds   draws the unit capacitor array: build/gds/dac_array.gds
+#   make extract   the dc bench at typical with the extracted array
 #   make bench B=ota1 CORNER=ss_1v62_m40    one bench at one corner, while working
 SHELL    := bash
+PYTHON_EXE ?= python3
 CONFIG   := signoff/jinreq.toml
+# every configuration in signoff/, the short one first
+CONFIGS  := signoff/dac_array.toml $(CONFIG)
 CORNERS  := tt_1v80_27 ss_1v62_m40 ff_1v98_85
 CORNER   ?= tt_1v80_27
 B        ?= dc
 # the d_cosim library of the logic: build/cosim/jinreq_cosim.so
 include rtl/cosim.mk
 
-.PHONY: all build typ corners bench tone overload test clean $(addprefix corner-,$(CORNERS))
+.PHONY: all build dac-gds typ extract corners bench tone overload test clean $(addprefix corner-,$(CORNERS))
 
 all: build
 
 # everything made from source
-build: cosim
+build: cosim dac-gds
+
+# redrawn on every build, so that the GDS always follows the script
+dac-gds:
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/dac_array.py build/gds/dac_array.gds
 
 typ: build
 	signoff sim $(CONFIG) dc --corner tt_1v80_27
+
+extract: build
+	signoff sim $(CONFIG) dc --corner tt_1v80_27 --out build/signoff/extract_dc
 
 # one run folder a corner, so that `make -j3 corners` runs them side by side
 corners: $(addprefix corner-,$(CORNERS))
@@ -62,7 +75,7 @@ long-tone-% long-overload-%: build
 test: build
 	python3 -m pytest -q tests
 	@echo "== open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending || true
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -119,14 +119,4 @@ XIn11 cian cibn sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51 mult=1
 XIn12 cian cibn sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51 mult=1
 XIn13 cian cibn sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51 mult=1
 XIn14 cian cibn sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51 mult=1
-
-* estimated wire loads: top-plate tree, summing node, metal-3 plates to substrate
-Cw_topp topp vss 150f
-Cw_ciap ciap vss 50f
-Cw_csbp csbp vss 45f
-Cw_cibp cibp vss 45f
-Cw_topn topn vss 150f
-Cw_cian cian vss 50f
-Cw_csbn csbn vss 45f
-Cw_cibn cibn vss 45f
 .ends dac_array
