@@ -1,39 +1,31 @@
-ota1 bench: first-integrator OTA in its integrator networks (gain, GBW, DM/CM margins, noise)
-* Three copies of ota1 share the bias cell, the references and the clocks:
-*   xa  open loop, loaded as in phase 2 (Cs2 + Cff + wire, Ci1 in series with the summing
-*       node): differential DC gain, GBW, input-referred noise;
-*   xb  in the phase-1 feedback network (Ci1 around it, summing node 0.2 pF), p1 closed;
-*   xc  in the phase-2 feedback network (Ci1 around it, summing node Cs + DAC + 0.2 pF), p2 closed.
-* Method (DR-7): each CMFB node cmc reaches a bench source through 1e6 H: a short at DC, open
-* above 1 Hz. The source copies the DC relation that the SC CMFB keeps in steady state,
-* cmc - vbn = (vocm - vcm) + d (Cr holds vcm - vbn), so the operating point is the CMFB's.
-* A clocked transient starts 200 mV off (d = 0.2 V) and lets the real CMFB settle for ten
-* cycles (xc with its outputs stepped to 0.8 -+ 0.3 V); d is then set to the residual the settled transient shows (charge injection and
-* all), so that DC reproduces the settled state. A plain hold of cmc at its settled value
-* cannot be used: the CM gain from cmc to the outputs is near 66 dB, so the 0.1 mV that a
-* transient resolves would move the outputs by 0.2 V. The clocks are then frozen in the phase
-* of each network, so AC sees the CMFB capacitors holding their charge. Summing nodes reach
-* VCMI through 1e6 H for DC only.
-* Loop gains by Tian's method: DM at the OTA pins (series 0 V sources and shunt current
-* sources, driven +/-), CM at the sink gate line XRg inside ota1 (the series source is its
-* Norton equivalent, a current 1/R across XRg; R from a bench copy of the same resistor).
-* T = (Tv Ti - 1)/(Tv + Ti + 2); margin = 180 deg + phase of T where |T| falls through 1.
+ota1 bench: first-integrator OTA in its integrator networks
+* Three copies of ota1 share the bias cell, the references and the clocks. xa is open loop
+* with the phase-2 load, xb sits in the phase-1 feedback network and xc in the phase-2 one.
+*
+* Each CMFB node cmc reaches a bench source through 1e6 H, a short at DC and open above 1 Hz.
+* The source copies the relation that the SC CMFB keeps in steady state,
+* cmc - vbn = (vocm - vcm) + d. A clocked transient starts 200 mV off and lets the real CMFB
+* settle for ten cycles, then d is set to the residual it leaves, so that DC reproduces the
+* settled state. A plain hold of cmc at its settled value cannot be used, since the CM gain
+* from cmc to the outputs is too high for the resolution of a transient.
+*
+* Loop gains use Tian's method. The CM loop is broken at the sink gate line XRg inside the
+* OTA, with a Norton source of 1/R across it.
 
 .param T=781.25n
 .param cmc0=0.2
 
-* supplies: the OTA in the phase-2 network has its own, for its current
+* supplies
 Vdd  vdd  0 {vdd}
 Vddc vddc 0 {vdd}
 
-* bias: 10 uA pushed from vdd by a source with 10 MOhm in parallel; the bias cell has its
-* own supply source so that its whole current (the 10 uA included) is measured
+* bias, with its own supply so that its whole current is measured
 Vddb vddb 0 {vdd}
 Ib   vddb ibias dc 10u
 Rib  vddb ibias 10meg
 Xbias ibias vbn1 vbp1 vbcn1 vbcp1 vbn2 vbp2 vbcn2 vbcp2 vddb 0 bias
 
-* references, each through 10 Ohm with 1 nF
+* references
 Vvcm  vcm_s  0 0.8
 Rvcm  vcm_s  vcm 10
 Cvcm  vcm    0 1n
@@ -41,8 +33,7 @@ Vvcmi vcmi_s 0 0.35
 Rvcmi vcmi_s vcmi 10
 Cvcmi vcmi   0 1n
 
-* non-overlapping phases, 1 ns edges through 50 Ohm: p2 high 0-370 ns, p1 383-768 ns of each
-* 781.25 ns period; (p1, p2) drive xa and xc, (q1, q2) the same waveforms drive xb
+* clocks, p2 high 0-370 ns and p1 383-768 ns of each period
 Vp1 p1s 0 pulse(0 {vdd} 382n 1n 1n 385n {T})
 Rp1 p1s p1 50
 Vp2 p2s 0 pulse({vdd} 0 370n 1n 1n 409.25n {T})
@@ -52,97 +43,98 @@ Rq1 q1s q1 50
 Vq2 q2s 0 pulse({vdd} 0 370n 1n 1n 409.25n {T})
 Rq2 q2s q2 50
 
-* ---- xa: open loop, phase-2 loading -------------------------------------------------
+* xa: open loop, phase-2 load
 Vid  ais vcmi dc 0 ac 0
 Rida ais aip 10
 Rina vcmi ain 10
 Xa aip ain aop aon vcm p1 p2 0 vbn1 vbp1 vbcn1 vbcp1 vdd 0 ota1
-Ca_s2p aop 0 0.375p     $ integrator: Cs2
-Ca_ffp aop 0 0.75p      $ integrator: Cff to OTA2's summing node
+Ca_s2p aop 0 0.375p     $ Cs2
+Ca_ffp aop 0 0.75p      $ Cff
 Ca_wp  aop 0 0.1p       $ estimated wire load
-Ca_s2n aon 0 0.375p     $ integrator: Cs2
-Ca_ffn aon 0 0.75p      $ integrator: Cff
-Ca_wn  aon 0 0.1p       $ estimated wire load
-Ca_ip  aop asp 2.25p    $ integrator: Ci1, to a copy of the phase-2 summing node
-Ca_in  aon asn 2.25p    $ integrator: Ci1
-Ca_sp  asp 0 5.9p       $ integrator: Cs 2.25p + DAC 3.45p + 0.2p parasitic
-Ca_sn  asn 0 5.9p       $ integrator: Cs + DAC + parasitic
+Ca_s2n aon 0 0.375p
+Ca_ffn aon 0 0.75p
+Ca_wn  aon 0 0.1p
+Ca_ip  aop asp 2.25p    $ Ci1
+Ca_in  aon asn 2.25p
+Ca_sp  asp 0 5.9p       $ Cs, DAC and summing node parasitic
+Ca_sn  asn 0 5.9p
 Ra_sp  asp vcmi 1g
 Ra_sn  asn vcmi 1g
 Ba_h  ah0 0 v=v(vbn1)+0.5*(v(aop)+v(aon))-v(vcm)
 Va_h  ah  ah0 dc {cmc0}
 La_h  xa.cmc ah 1e6
 
-* ---- xb: phase-1 network ------------------------------------------------------------
+* xb: phase-1 network
 Xb bip bin bop bon vcm q1 q2 0 vbn1 vbp1 vbcn1 vbcp1 vdd 0 ota1
 Vtbp nbop bop dc 0 ac 0
 Vtbn nbon bon dc 0 ac 0
 Itbp 0 bop dc 0 ac 0
 Itbn 0 bon dc 0 ac 0
-Cb_ip nbop bin 2.25p    $ integrator: Ci1, outp to inn
-Cb_in nbon bip 2.25p    $ integrator: Ci1, outn to inp
-Cb_pp bip 0 0.2p        $ integrator: summing node parasitic
-Cb_pn bin 0 0.2p        $ integrator: summing node parasitic
+Cb_ip nbop bin 2.25p    $ Ci1
+Cb_in nbon bip 2.25p
+Cb_pp bip 0 0.2p        $ summing node parasitic
+Cb_pn bin 0 0.2p
 Lb_p  bip vcmi 1e6
 Lb_n  bin vcmi 1e6
-Cb_s2p nbop 0 0.375p    $ integrator: Cs2 sampling I1
-Cb_ffp nbop 0 0.75p     $ integrator: Cff
+Cb_s2p nbop 0 0.375p    $ Cs2 sampling I1
+Cb_ffp nbop 0 0.75p     $ Cff
 Cb_wp  nbop 0 0.1p      $ estimated wire load
-Cb_s2n nbon 0 0.375p    $ integrator: Cs2
-Cb_ffn nbon 0 0.75p     $ integrator: Cff
-Cb_wn  nbon 0 0.1p      $ estimated wire load
+Cb_s2n nbon 0 0.375p
+Cb_ffn nbon 0 0.75p
+Cb_wn  nbon 0 0.1p
 Icvb xb.cmc xb.cmg dc 0 ac 0
 Icib 0 xb.cmc dc 0 ac 0
 Bb_h  bh0 0 v=v(vbn1)+0.5*(v(bop)+v(bon))-v(vcm)
 Vb_h  bh  bh0 dc {cmc0}
 Lb_h  xb.cmc bh 1e6
 
-* ---- xc: phase-2 network ------------------------------------------------------------
+* xc: phase-2 network
 Xc cip cin cop con vcm p1 p2 0 vbn1 vbp1 vbcn1 vbcp1 vddc 0 ota1
 Vtcp ncop cop dc 0 ac 0
 Vtcn ncon con dc 0 ac 0
 Itcp 0 cop dc 0 ac 0
 Itcn 0 con dc 0 ac 0
-Cc_ip ncop cin 2.25p    $ integrator: Ci1, outp to inn
-Cc_in ncon cip 2.25p    $ integrator: Ci1, outn to inp
-Cc_sp cip csp 2.25p     $ integrator: Cs dumping
-Cc_sn cin csn 2.25p     $ integrator: Cs
-* a differential step of 0.3 V on the Cs bottom plates at 1.2 us moves the outputs to
-* 0.8 -+ 0.3 V, so that the CMFB switches pass 0.5 and 1.1 V while the CMFB settles
+Cc_ip ncop cin 2.25p    $ Ci1
+Cc_in ncon cip 2.25p
+Cc_sp cip csp 2.25p     $ Cs dumping
+Cc_sn cin csn 2.25p
+
+* A 0.3 V step on the Cs bottom plates at 1.2 us takes the outputs to 0.8 -+ 0.3 V, so that
+* the CMFB switches settle at the swing ends.
 Vstp csps 0 pulse(0 0.3 1.2u 1n 1n 1 2)
 Rstp csps csp 100
 Vstn csns 0 pulse(0 -0.3 1.2u 1n 1n 1 2)
 Rstn csns csn 100
-Cc_dp cip 0 3.45p       $ integrator: DAC, 23 units
-Cc_dn cin 0 3.45p       $ integrator: DAC
-Cc_pp cip 0 0.2p        $ integrator: summing node parasitic
-Cc_pn cin 0 0.2p        $ integrator: summing node parasitic
+Cc_dp cip 0 3.45p       $ DAC, 23 units
+Cc_dn cin 0 3.45p
+Cc_pp cip 0 0.2p        $ summing node parasitic
+Cc_pn cin 0 0.2p
 Lc_p  cip vcmi 1e6
 Lc_n  cin vcmi 1e6
-Cc_s2p ncop 0 0.375p    $ integrator: Cs2 dumping into OTA2's summing node
-Cc_ffp ncop 0 0.75p     $ integrator: Cff
+Cc_s2p ncop 0 0.375p    $ Cs2 dumping
+Cc_ffp ncop 0 0.75p     $ Cff
 Cc_wp  ncop 0 0.1p      $ estimated wire load
-Cc_s2n ncon 0 0.375p    $ integrator: Cs2
-Cc_ffn ncon 0 0.75p     $ integrator: Cff
-Cc_wn  ncon 0 0.1p      $ estimated wire load
+Cc_s2n ncon 0 0.375p
+Cc_ffn ncon 0 0.75p
+Cc_wn  ncon 0 0.1p
 Icvc xc.cmc xc.cmg dc 0 ac 0
 Icic 0 xc.cmc dc 0 ac 0
 Bc_h  ch0 0 v=v(vbn1)+0.5*(v(cop)+v(con))-v(vcm)
 Vc_h  ch  ch0 dc {cmc0}
 Lc_h  xc.cmc ch 1e6
 
-* bench copy of ota1's sink gate line resistor, to know R for the Norton source
+* copy of the sink gate line resistor, to know R for the Norton source
 XRr rr 0 0 sky130_fd_pr__res_high_po W=5 L=1
 Irr 0 rr dc 100u
 
 .control
 set num_threads=1
-* ---- 1. clocked transient: every CMFB settles from 200 mV off (ten cycles) -------------
+
+* clocked transient, every CMFB settling from 200 mV off
 tran 0.5n 8177.5n 0 1n
 let vocm_ta = 0.5*(v(aop)+v(aon))
 let vocm_tb = 0.5*(v(bop)+v(bon))
 let vocm_tc = 0.5*(v(cop)+v(con))
-* phase-2 networks (xa, xc) sampled at the end of the 10th p2, xb at the end of the 9th p1
 meas tran cma find v(xa.cmc) at=8177.5n
 meas tran cmc find v(xc.cmc) at=8177.5n
 meas tran cmb find v(xb.cmc) at=7796.25n
@@ -173,7 +165,8 @@ let dha = (cma-vbna)-(oca-vcma)
 let dhb = (cmb-vbnb)-(ocb-vcmb)
 let dhc = (cmc-vbna)-(occ-vcma)
 let vddv = v(vdd)[0]
-* ---- 2. DC at the settled state, phases frozen ----------------------------------------
+
+* DC at the settled state, phases frozen
 alter @va_h[dc] = $&dha
 alter @vb_h[dc] = $&dhb
 alter @vc_h[dc] = $&dhc
@@ -207,8 +200,8 @@ echo "vbn_v = $&vbn_v"
 echo "vbp_v = $&vbp_v"
 echo "vbcn_v = $&vbcn_v"
 echo "vbcp_v = $&vbcp_v"
-* saturation margins of the copy in the phase-2 network (Vds - Vdsat, mV); the cascodes at
-* the ends of the 0.8 +- 0.3 V swing, the others at the operating point
+
+* saturation margins of xc in mV, the cascodes estimated at the swing ends
 let sat_tail_mv = 1000*(v(vddc)-v(xc.tail)-@m.xc.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let sat_in_mv = 1000*(v(xc.tail)-v(xc.xp)-@m.xc.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let sat_sink_mv = 1000*(v(xc.xp)-@m.xc.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat])
@@ -222,7 +215,7 @@ echo "sat_src_mv = $&sat_src_mv"
 echo "sat_cn_mv = $&sat_cn_mv"
 echo "sat_cp_mv = $&sat_cp_mv"
 
-* ---- 3. open-loop gain and GBW of xa ------------------------------------------------
+* open-loop gain and GBW of xa
 alter @vid[acmag] = 1
 ac dec 20 1 1g
 let adm_db = db(v(aop)-v(aon))
@@ -230,9 +223,95 @@ meas ac dc_gain_db find adm_db at=1
 meas ac fu when adm_db=0 fall=last
 let gbw_mhz = fu/1e6
 echo "gbw_mhz = $&gbw_mhz"
+
+* swing ends of xa, outputs at 0.8 +- 0.3 V with the CMFB hold in place
+* Newton steps on the input offset, each from the DC output and the 1 Hz gain.
+let vod_hi = 2*0.3
+let vod_lo = -2*0.3
+set vod_hi = "$&vod_hi"
+set vod_lo = "$&vod_lo"
+foreach point 1 2
+  if $point = 1
+    set target = $vod_hi
+  else
+    set target = $vod_lo
+  end
+  set vx = 0
+  repeat 8
+    alter @vid[dc] = $vx
+    op
+    let vod_now = v(aop)-v(aon)
+    set vod_now = "$&vod_now"
+    ac lin 1 1 1
+    let slope = real(v(aop)-v(aon))
+    let vx_next = $vx + ($target - $vod_now)/slope
+    set vx = "$&vx_next"
+  end
+  alter @vid[dc] = $vx
+  op
+  let vod_err_mv = 1000*abs(v(aop) - v(aon) - $target)
+  if vod_err_mv > 1
+    echo "Error: swing end $point missed by $&vod_err_mv mV"
+  end
+  if $point = 1
+    set vid_hi = $vx
+  else
+    set vid_lo = $vx
+  end
+end
+
+* worst saturation margin of every core device of xa at the operating point and both ends
+set sat_worst = 1e6
+set sat_device = none
+set sat_point = none
+foreach point 0 1 2
+  if $point = 0
+    alter @vid[dc] = 0
+    set where = "the operating point"
+  end
+  if $point = 1
+    alter @vid[dc] = $vid_hi
+    set where = "the high swing end"
+  end
+  if $point = 2
+    alter @vid[dc] = $vid_lo
+    set where = "the low swing end"
+  end
+  op
+  foreach device xmt xm1 xm2 xm7 xm8 xm9 xm10
+    let margin = 1000*(abs(@m.xa.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.xa.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    if margin < $sat_worst
+      set sat_worst = "$&margin"
+      set sat_device = $device
+      set sat_point = "$where"
+    end
+  end
+  foreach device xm3 xm4 xm5 xm6
+    let margin = 1000*(abs(@m.xa.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds])-abs(@m.xa.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+    if margin < $sat_worst
+      set sat_worst = "$&margin"
+      set sat_device = $device
+      set sat_point = "$where"
+    end
+  end
+  if $point > 0
+    ac lin 1 1 1
+    let gain_db = db(v(aop)-v(aon))
+    if $point = 1
+      let gain_hi_db = gain_db
+      echo "gain_hi_db = $&gain_hi_db"
+    else
+      let gain_lo_db = gain_db
+      echo "gain_lo_db = $&gain_lo_db"
+    end
+  end
+end
+echo "sat_worst_mv = $sat_worst"
+echo "sat_worst_device: $sat_device at $sat_point"
+alter @vid[dc] = 0
 alter @vid[acmag] = 0
 
-* ---- 4. Tian, DM: series source driven +1/-1 at the pins of xb and xc -----------------
+* Tian, DM: series sources driven +1/-1 at the pins of xb and xc
 alter @vtbp[acmag] = 1
 alter @vtbn[acmag] = 1
 alter @vtbn[acphase] = 180
@@ -264,8 +343,10 @@ let m_b = mag(t_b)
 let m_c = mag(t_c)
 let ph_b = 180/pi*cph(t_b)
 let ph_c = 180/pi*cph(t_c)
-let p_b = 180+ph_b-360*floor((ph_b[0]+180)/360)
-let p_c = 180+ph_c-360*floor((ph_c[0]+180)/360)
+meas ac ph_ref_b find ph_b at=10k
+meas ac ph_ref_c find ph_c at=10k
+let p_b = 180+ph_b-360*floor((ph_ref_b+180)/360)
+let p_c = 180+ph_c-360*floor((ph_ref_c+180)/360)
 meas ac pm_dm_p1_deg find p_b when m_b=1 fall=last
 meas ac pm_dm_p2_deg find p_c when m_c=1 fall=last
 meas ac fcd_b when m_b=1 fall=last
@@ -281,7 +362,7 @@ alter @itbn[acmag] = 0
 alter @itcp[acmag] = 0
 alter @itcn[acmag] = 0
 
-* ---- 5. Tian, CM: Norton source across the sink gate line of xb and xc ---------------
+* Tian, CM: Norton source across the sink gate line of xb and xc
 alter @icvb[acmag] = 1/$jn
 alter @icvc[acmag] = 1/$jn
 ac dec 20 1 1g
@@ -303,8 +384,10 @@ let m_b = mag(t_b)
 let m_c = mag(t_c)
 let ph_b = 180/pi*cph(t_b)
 let ph_c = 180/pi*cph(t_c)
-let p_b = 180+ph_b-360*floor((ph_b[0]+180)/360)
-let p_c = 180+ph_c-360*floor((ph_c[0]+180)/360)
+meas ac ph_ref_b find ph_b at=10k
+meas ac ph_ref_c find ph_c at=10k
+let p_b = 180+ph_b-360*floor((ph_ref_b+180)/360)
+let p_c = 180+ph_c-360*floor((ph_ref_c+180)/360)
 meas ac pm_cm_p1_deg find p_b when m_b=1 fall=last
 meas ac pm_cm_p2_deg find p_c when m_c=1 fall=last
 meas ac fcc_b when m_b=1 fall=last
@@ -318,9 +401,9 @@ echo "pm_worst_deg = $&pm_worst_deg"
 alter @icib[acmag] = 0
 alter @icic[acmag] = 0
 
-* ---- 6. input-referred noise of xa, 20 Hz to 20 kHz -----------------------------------
+* input-referred noise of xa, 20 Hz to 20 kHz
+* An estimate from .noise with the CMFB frozen in phase 2, since ngspice has no periodic noise.
 alter @vid[acmag] = 1
-* (an estimate from .noise: ngspice has no periodic noise; the switched CMFB is frozen in phase 2)
 noise v(aop,aon) vid dec 20 20 20k 1
 let n1f2 = 0
 foreach dv xm1.msky130_fd_pr__pfet_01v8_lvt xm2.msky130_fd_pr__pfet_01v8_lvt xmt.msky130_fd_pr__pfet_01v8_lvt xm3.msky130_fd_pr__nfet_01v8_lvt xm4.msky130_fd_pr__nfet_01v8_lvt xm5.msky130_fd_pr__nfet_01v8_lvt xm6.msky130_fd_pr__nfet_01v8_lvt xm7.msky130_fd_pr__pfet_01v8_lvt xm8.msky130_fd_pr__pfet_01v8_lvt xm9.msky130_fd_pr__pfet_01v8_lvt xm10.msky130_fd_pr__pfet_01v8_lvt xs1.msky130_fd_pr__nfet_01v8_lvt xs1p.msky130_fd_pr__pfet_01v8_lvt xs3p.msky130_fd_pr__pfet_01v8_lvt xs5p.msky130_fd_pr__pfet_01v8_lvt xs7p.msky130_fd_pr__pfet_01v8_lvt xs2.msky130_fd_pr__nfet_01v8_lvt xs3.msky130_fd_pr__nfet_01v8_lvt xs4.msky130_fd_pr__nfet_01v8_lvt xs5.msky130_fd_pr__nfet_01v8_lvt xs6.msky130_fd_pr__nfet_01v8_lvt xs7.msky130_fd_pr__nfet_01v8_lvt xs8.msky130_fd_pr__nfet_01v8_lvt
