@@ -26,7 +26,8 @@ Vclk clk_s 0 pulse(0 {vdd} {tclk/4} 1n 1n {tclk/2-1n} {tclk})
 Rclk clk_s clk 50
 Vrst rst_s 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
 Rrst rst_s rst_n 50
-Ibias vdd ibias 10u
+* the bias current comes up with the supply, as a reference on the same supply would
+Gbias vdd ibias vdd 0 {10u/vdd}
 Rbias vdd ibias 10Meg
 Cy3 y3 0 10f
 Cy2 y2 0 10f

@@ -2,14 +2,14 @@ startup bench: the whole modulator from a supply ramp, clocks running, input at 
 * settle_us runs from the supply reaching 90 % to the first cycle from which on both output
 * common modes stay within 50 mV of VCM (read at the end of phase 2) and every 16-cycle
 * window of codes ending there has a mean within 1 % FS of +1/4. One code more or less in
-* 16 cycles moves that mean by 0.83 % FS. Reset is released as the supply reaches 90 %, the
-* earliest that a power-on reset would.
+* 16 cycles moves that mean by 0.83 % FS. A power-on reset holds rst_n low until 3 us after
+* the supply reaches 90 %, the time the bias lines need to charge the OTAs' sink gates.
 .include netlist/int1.spice
 .include netlist/int2.spice
 .include netlist/flash.spice
 .include netlist/dac.spice
 .include netlist/jinreq.spice
-.param xin=0.25 tstart=1u tramp=2u trst={tstart + 0.9*tramp}
+.param xin=0.25 tstart=1u tramp=2u trst={tstart + 0.9*tramp + 3u}
 Vvdd vdd 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd})
 .include benches/jinreq_tb.inc
 Vinp vinp_s 0 {vcm_v + xin*0.4}
@@ -54,6 +54,8 @@ while n lt ncycles
   if abs(c2 - 0.8) gt 0.05
     let bad[n] = 1
   end
+  let now = code[n]
+  echo "cycle $&n: common modes $&c1 $&c2, code $&now"
   let n = n + 1
 end
 

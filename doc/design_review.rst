@@ -1,0 +1,220 @@
+jinreq design review table
+==========================
+
+Every finding of the reviews held on jinreq, with its failing case, its severity, the fix
+or the reason for none, and the test or run that covers it today. DR-1 to DR-10 come from
+the review of the plan before any circuit existed ("Design review of the jinreq plan").
+R1 to R9 come from the review of the first landing, R10 to R17 from the review of the
+revised flash, bootstrapped switch, OTA bias and reset plan that repaired them. Figures are
+schematic unless marked extracted. "CI" means the row is judged by ``make test`` on every
+landing; the runs named otherwise are recorded in the README's results.
+
+Severity: blocking (a locked row or the loop's function fails), major (a budget of the
+architecture fails, or a row fails at a corner or crossing), minor (margin or method).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 26 8 22 20
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR-1
+     - Phase margin measured in the easy phase
+     - In phase 1 OTA1's feedback factor rises from 0.27 to about 0.88 and its crossover
+       about 5x, so 60 deg in phase 2 becomes about 32 deg.
+     - blocking
+     - Margins taken in both phases' networks with the CMFB capacitors in hold.
+     - ota1 and ota2 benches print DM and CM margins in each phase; rows ota1_pm and
+       ota2_pm take the worst (CI, every corner).
+   * - DR-2
+     - Ladder span misstated
+     - Taps spread over 16/15 g Vr put every threshold 8/7 too wide and the end thresholds
+       a full step off.
+     - blocking
+     - Ladders of 20 equal segments of Vr/20; comparator k on taps k and 16 - k.
+     - quant bench prints every threshold against its ideal (CI).
+   * - DR-3
+     - "Ladder step" has two readings, a factor 2 apart
+     - A 26 mV 3-sigma error passes one reading and fails the other.
+     - major
+     - The step is one segment (40 mV), the smaller reading.
+     - quant bench measures the segment (seg_mv) and divides by it (CI).
+   * - DR-4
+     - Input capacitor outside the drawn array
+     - A 1 % shift of the DAC units against a schematic Cs moves the DC code mean by
+       0.25 % FS.
+     - major
+     - Cs and Ci1 are units of the drawn common-centroid array.
+     - dac_array drawn and extracted; array row (array_ratio, CI) prints Cs/(15 Cu); dc
+       and startup simulate the extracted array (CI).
+   * - DR-5
+     - Mid-supply switches off at ss_1v62_m40
+     - A standard-Vt transmission gate is off between about 0.75 and 1.0 V.
+     - blocking
+     - Bootstrapped input switches, lvt switches elsewhere.
+     - sw bench settles every switch type at 0.4, 0.8, 0.9 and 1.2 V; row sw_settle (CI,
+       every corner).
+   * - DR-6
+     - OTA and comparator input common mode of 0.8 V does not fit 1.62 V
+     - A PMOS pair at 0.8 V is off at 1.62 V.
+     - blocking
+     - OTA inputs at VCMI = 0.35 V on lvt PMOS pairs; comparator gates reset to VCM behind
+       sampling capacitors.
+     - OTA benches print saturation margins (rows ota1_sat, ota2_sat); comp bench's
+       decision time (row comp_decision), CI, every corner.
+   * - DR-7
+     - No operating point with the CMFB in hold
+     - In hold the CMFB node sees only capacitors, so at DC the output common mode runs to
+       a rail.
+     - major
+     - CMFB settled in a clocked transient and held for DC only.
+     - OTA benches print the output common mode and fail beyond 50 mV (CI).
+   * - DR-8
+     - Stable input range stated only in band
+     - STF reaches 3 at fs/2: about -11 dBFS is the largest stable input there.
+     - major
+     - Datasheet states the range against frequency; overload and recovery shown.
+     - ``make overload`` (transistors, typical and ss_1v62_m40). The model's sweep of the
+       stable range comes with the model.
+   * - DR-9
+     - Budget left out 1/f noise
+     - OTA1's flicker noise, raised 2.5 times to the input, was about 69 uV in band.
+     - major
+     - Large lvt input and folding devices.
+     - ota1 bench prints in-band 1/f and thermal noise from .noise, an estimate (CI).
+   * - DR-10
+     - CI time did not close
+     - The dc netlist is about 900 devices; a ramped threshold bench took minutes a sample.
+     - major
+     - Fast comparator clock with short passes; relaxed transient tolerances in the dc
+       bench; CPU time printed by CI.
+     - CI prints its wall time and the CPU time of its simulations (at most 200 minutes).
+   * - R1
+     - Kickback compresses the flash inside the loop (with R1b, the tone shows it)
+     - dc deck, 16 cycles: O2 of +600 / +832 / -661 / -854 mV gave codes 10 / 13 / 5 / 3
+       against 15 / 15 / 0 / 0, about 170 mV a code against 80; a -3 dBFS tone gave HD3
+       -54 dBc at typical and ss_1v62_m40.
+     - blocking
+     - Each comparator samples O2 on its own capacitors in phase 2 and subtracts the
+       reference on them in phase 1, so O2 is disconnected when the latch fires.
+     - dc bench prints loop_mv_per_code from its own waveforms (CI); ``make tone`` at
+       typical and ss_1v62_m40.
+   * - R2
+     - The quant bench cannot see R1
+     - Each comparator had its own 1 kohm / 0.25 pF source; on one shared node the same
+       ramps gave -174 / +150 mV of kick.
+     - major
+     - The bench drives all 15 comparators from OTA2 in its int2 network.
+     - quant bench (CI, 10 samples at typical).
+   * - R3
+     - Comparator offset budget cannot close
+     - At the end comparators each high-level input device counted 2 mV a mV because its
+       partner was nearly off: quant_thr 0.418 step against 0.4.
+     - blocking
+     - Two-input StrongARM whose gates both sit at VCM at the threshold (change of
+       topology), budget from the kit's own draws.
+     - quant_thr, third attempt (CI).
+   * - R4
+     - Reset drives the DAC to -23 units
+     - All selects 0 in reset: I1 reaches +1.37 V and O2 the rail after one dump.
+     - major
+     - Reset clears the logic's state alone; the code and selects follow the flash.
+     - jinreq_logic's own check over every cycle, reset cycles included;
+       tests/cases/cosim_smoke.sp reads -15 units in reset.
+   * - R5
+     - Bootstrapped switch gate-oxide overstress
+     - ff_1v98_85, input 1.2 V: the boost pfet's gate at 0 V under a source at the boosted
+       node, 2.98 V across the oxide.
+     - major
+     - The standard arrangement: no device holds more than vdd between gate, source and
+       drain.
+     - sw bench prints every device's settled and peak voltages; row boot_stress (CI, every
+       corner).
+   * - R6
+     - No OTA headroom at 1.62 V and 85 C
+     - ota2's PMOS cascode -67 mV into saturation at ff/1.62 V/85 C; OTA1 53 dB and OTA2
+       51 dB at the swing ends.
+     - major
+     - Cascode bias from diodes at the stacks' own device types and densities; lower
+       source and sink densities.
+     - OTA benches print the gain at each swing end and the worst margin; rows ota1_sat,
+       ota2_sat, ota2_gain_hi, ota2_gain_lo (CI); ``make crossed``.
+   * - R7
+     - Start-up leans on the SC CMFB and is judged on common mode alone
+     - ss_1v62_m40: outputs at vdd from 3.3 to 11.9 us, codes wrong until 19.7 us.
+     - major
+     - Full analog reset (outputs to VCM, CMFB nodes to vbn, summing nodes to VCMI) and a
+       power-on reset held 3 us past the supply's 90 % point.
+     - startup bench judges the common modes and a 16-cycle code mean (row startup, CI).
+   * - R8
+     - Generated views where the field writes by hand
+     - dac_array.spice and the 764-line quant deck came from Python writers.
+     - minor
+     - Both written by hand; the generators are gone.
+     - LVS of the drawn array against netlist/dac_array.spice (CI).
+   * - R9
+     - Review table not where the specification puts it
+     - docs/review.md had no failing case or severity.
+     - minor
+     - This table.
+     - Reading.
+   * - R10
+     - Comparators that share a ladder tap kick each other's reference
+     - At comparator 1's threshold comparator 15's gates sit at 1.19 and 0.41 V and kick
+       t15 and t1 unequally: 14.9 mV (0.37 step) of threshold shift.
+     - blocking
+     - Two ladders, so that each tap feeds one comparator input.
+     - quant bench with all 15 comparators on the ladders (CI).
+   * - R11
+     - The taps do not settle between p1d and the latch
+     - With 1 kohm segments, 10 ns after p1d the systematic error was 0.51 step
+       (3 x RMS).
+     - major
+     - The latch fires about 80 ns after p1d, from an RC delay of the ladder's own
+       materials.
+     - quant bench (CI); clkgen bench prints the latch delay and the select margin (CI).
+   * - R12
+     - The load on O2 in phase 2 is about twice the plan's figure
+     - 15 sampling capacitors a side load O2 directly: about 1.6 to 2.3 pF.
+     - major
+     - OTA2 resized for that load.
+     - ota2 bench loads it so and prints o2_settle_uv (row o2_settle, CI).
+   * - R13
+     - The quant bench's clock is too fast for O2 to settle, and its CPU time was not
+       budgeted
+     - At 20 MHz about 22 % of O2 was still missing at the sample; about 15 minutes a
+       sample estimated.
+     - major
+     - Thresholds read as the O2 that each comparator sampled; passes budgeted.
+     - quant bench time recorded.
+   * - R14
+     - Attenuation nearer 0.53 than 0.7
+     - W=6 L=2 at 100 fF.
+     - minor
+     - Budget with the simulated attenuation.
+     - quant_thr (CI).
+   * - R15
+     - A W/5 cascode-bias diode cannot give 50 mV of margin
+     - pfet stack at 1.62 V: 0-16 mV at ff/85 C.
+     - blocking
+     - Diodes at the stacks' own densities (see R6).
+     - rows ota1_sat and ota2_sat (CI); ``make crossed``.
+   * - R16
+     - The start-up aid leaves the CMFB capacitors charged wrongly
+     - Holding only the CMFB node lets the output common mode run to a rail in reset, and
+       the CMFB then recovers over about 26 cycles.
+     - major
+     - Full analog reset (see R7).
+     - row startup (CI).
+   * - R17
+     - The bootstrapped-switch row held to exactly vdd, which is also the steady stress
+     - The boost pfet's Vds in the open phase is vdd less 0.3 mV; the pull-down peaked at
+       1.96 V at ff with W = 1 um.
+     - minor
+     - The row holds the settled values to vdd; the transient peak is printed; the
+       pull-down is lvt W = 4.
+     - row boot_stress and boot_peak_ratio (CI).

@@ -1,10 +1,10 @@
 # jinreq design notes
 
 Each design failure met on the way, with its cause and fix. Every figure here is a schematic
-figure (no model, nothing extracted) from a working `signoff sim` run of the bench that the
-note names (the block's own bench, or the whole modulator for the first section), at typical
-unless a corner is named; these runs were made while designing and are not kept. Figures
-said to come from CI are from `bash .ci/run` on a clean clone of 1d4f049.
+figure from a working `signoff sim` run of the bench that the note names (the block's own
+bench, or the whole modulator), at typical unless a corner is named, unless it says extracted;
+these runs were made while designing and are not kept. Figures said to come from CI are from
+`bash .ci/run` on a clean clone of the commit named there.
 
 ## Whole modulator and integrators (int1, int2, dac, dac_switch, bootsw, jinreq)
 
@@ -133,3 +133,83 @@ said to come from CI are from `bash .ci/run` on a clean clone of 1d4f049.
 - **vlnggen names its library after a `*.v` source**; with only `.sv` sources it wrote a
   hidden `.so`. Fix: rtl/cosim.mk renames the one library it finds.
 - **The smoke deck's expected codes were one period off.** Fix: the expectation was moved.
+
+## Second round: the flash in the loop, headroom, reset and the drawn array
+
+These notes come from the repairs that followed the review of the first landing (R1 to R9 in
+the review table) and from the review of the revised plan (R10 to R17).
+
+### Bootstrapped switch (bootsw, bench sw)
+
+- **The boost pfet's gate sat on clkb.** With the switch closed its source, drain and well
+  rode the boosted node, so 2.98 V stood across its oxide at ff_1v98_85 with a 1.2 V input
+  (2.72 V at ss_1v62_m40). Fix: the standard arrangement. The boost pfet's gate follows the
+  bottom plate while closed (vin, through two nfets) and sits at vdd while open, and the gate
+  pull-down discharges into clk, not vss, so that no device holds more than vdd between gate,
+  source and drain. The settled worst is now exactly vdd at tt, ss and ff (row boot_stress).
+- **The gate pull-down's turn-off peak.** It conducts only once clk has fallen a threshold
+  below vdd, while the boosted gate still holds vin + 0.96 vdd, so its Vds peaks near
+  vin + Vth. Vds peak at a 1.2 V input, standard nfet W=1/2/4/8: 1.993/1.932/1.904/1.827 V
+  at ss_1v62_m40; lvt W=1/2/4/8: 1.911/1.821/1.783/1.756 V (1.643/-/1.449/1.407 V at
+  ff_1v98_85). Kept: lvt W=4, which peaks 161 mV over vdd at ss_1v62_m40 (1.781 V, under the
+  kit's 1.95 V) for about a nanosecond. It is printed (boot_peak_ratio) and not gated.
+- **The main switch's Vgs overshoots at turn-on**, because the gate boosts before Cs follows
+  a 0.4 V step: 1.715 V at ss_1v62_m40, 1.886 V at tt, 2.053 V at the crossing ss_1v98_m40,
+  where it passes the kit's 1.95 V for about a nanosecond. Not repaired yet.
+- **The stress row reads the designed nodes.** The bench takes each device's terminal
+  voltages from the nets the netlist gives it, so a slip that rewires a gate within bootsw is
+  not seen by boot_stress (a planted slip of the boost pfet's gate onto clkb passed it). The
+  planted circuit fault is therefore a slip that sw_settle catches.
+
+### OTAs and bias (ota1, ota2, bias, int1, int2; benches ota1, ota2)
+
+- **No cascode headroom at 1.62 V and 85 C.** The narrow long cascode-gate diodes did not
+  track the stacks (ota2's PMOS cascode -67 mV at ff_1v62_85), and the sink and PMOS source
+  Vdsat were too large as well (0.237 and 0.232 V there). Fix: sink density from 0.67 to
+  0.45 uA/um, PMOS source density halved, vbcp from an L = 2 PMOS diode at about nine times
+  the cascodes' density, vbcn from a sink-type L = 10 diode at about three times the sinks'.
+  A W/8 diode at the cascode length left the sinks -40 mV at ff_1v62_85; a minimum-width
+  NMOS diode tracked process poorly (49 to 104 mV). Now the worst margin is 58.5 mV (OTA1)
+  and 56.7 mV (OTA2) over tt, ss, ff and five crossings.
+- **Gain fell to 63 dB** once sources and sinks sat about 70 mV above Vdsat, because their
+  output conductance doubled. Fix: cascodes at L = 2 (the NMOS ones at L = 1.5 in ota2).
+  PMOS sources at L = 4 gained only 0.25 dB and slowed the vbp line.
+- **O2 settling into the new flash load** (about 2 pF a side in phase 2): 132 uV at typical
+  with an L = 1 input pair, over 100 uV at 85 C; L = 0.35 was worse (244 uV). Fix: a W = 150
+  L = 0.5 pair, a 44 uA tail and 12 uA branches: 21 uV at typical, 63 uV at ff_1v62_85.
+- **The phase margin wrapped**: pm_cm_p1 read -270 deg at ff_1v62_m40, because the 1e6 H hold
+  resonates with cmc near 40 Hz and the phase was unwrapped from 1 Hz. Fix: unwrap from 10 kHz.
+- **DC sweeps for the swing ends stalled** in gmin stepping at ff_1v62_m40. Fix: Newton steps
+  built from an operating point and a 1 Hz AC point.
+- **An lvt nfet alone did not preset the outputs** (output common mode 1.1 V at 90 % supply,
+  ss_1v62_m40). Fix: transmission gates.
+- **Start-up lags the bias lines.** In reset the presets hold the outputs within 26 mV of VCM,
+  but about 26 pF of sink gates hang on the vbn line through the cmc preset, charged by 10 uA
+  through 20 kohm, so vbn is only 0.47 of its 0.65 V when the supply reaches 90 % at
+  ss_1v62_m40. Released then, both output common modes sat at the rail from 4 to 9 us (two
+  integrators with the bias cell, scratch run). The bench's bias current also came up before
+  the supply, which no reference does; it now follows the supply.
+
+### Flash quantizer (comparator, ladder, flash, clkgen; benches quant, comp, clkgen)
+
+(entries follow from the flash work)
+
+### Drawn array (dac_array; bench array)
+
+- **Narrow metal touching a plate.** The first drawing had 160 m3.3ab and 28 m4.5ab errors in
+  KLayout's deck, which flags a narrow shape joined to metal wider than 3 um even on the same
+  net. Fix: plates are reached only through vias in a 0.5 um tab, wide met4 touches only wide
+  met4, and narrow grounded lanes reach the rail through met3.
+- **The two summing nodes coupled through the lanes.** The first extraction had 146 fF between
+  ciap and cian and a worst ratio error of 0.072 % (fpp5), from full-height met4 lanes side by
+  side in every column. Fix: a lane runs only where it is used, and the p and n lanes and top
+  buses are split by grounded ones: 1.5 fF, worst error 0.031 %.
+- **Magic gives a lane's fringe to the outermost track only**, which made fpp5 +0.031 %; a
+  met3 shield over the tracks did not change it. Fix: a grounded met1 guard track beside the
+  last track: worst error 0.0031 % (extracted).
+- **The top plates do not join in a tree of equal length.** Each unit's stub has the same
+  shape and the lanes and buses are symmetric about the centre line, but path lengths differ
+  by up to about 300 um with row and lane. Equal lengths would need serpentines, because with
+  the sides mirrored each column holds units of both sides. The worst path is about 31 ohm,
+  5 ps with one unit against the 340 ps of the top-plate switch, and the extracted ratios
+  hold to 0.004 %, so it stays.
