@@ -4,6 +4,7 @@ clkgen check: phases, non-overlap, early phases, comparator and logic clocks
 *   nonoverlap_12_ns  p1d falls -> p2 rises       nonoverlap_21_ns  p2d falls -> p1 rises
 *   early_1_ns        p1 falls  -> p1d falls      early_2_ns        p2 falls  -> p2d falls
 *   latch_delay_ns    p1 rises  -> latch rises    lclk_delay_ns     latch rises -> lclk rises
+*   latch_after_p1d_ns  p1d rises -> latch rises (the ladder taps' recovery time)
 *   sel_margin_ns     time left before phase 2 once lclk + 100 ns of logic have passed
 *   skew_max_ns       worst |complement - phase| at either edge
 *   edge_max_ns       worst 10-90% edge of the ten outputs
@@ -120,6 +121,7 @@ let nonoverlap_21_ns = (p1r - p2df) * 1e9
 let early_1_ns = (p1df - p1f) * 1e9
 let early_2_ns = (p2df - p2f) * 1e9
 let latch_delay_ns = (lar - p1r) * 1e9
+let latch_after_p1d_ns = (lar - p1dr) * 1e9
 let lclk_delay_ns = (lkr - lar) * 1e9
 let latch_fall_ns = (laf - p1df) * 1e9
 let sel_margin_ns = (p2r - lkr) * 1e9 - 100
@@ -158,6 +160,7 @@ echo "nonoverlap_21_ns = $&nonoverlap_21_ns"
 echo "early_1_ns = $&early_1_ns"
 echo "early_2_ns = $&early_2_ns"
 echo "latch_delay_ns = $&latch_delay_ns"
+echo "latch_after_p1d_ns = $&latch_after_p1d_ns"
 echo "latch_fall_ns = $&latch_fall_ns"
 echo "lclk_delay_ns = $&lclk_delay_ns"
 echo "sel_margin_ns = $&sel_margin_ns"

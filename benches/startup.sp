@@ -34,8 +34,8 @@ let target = (vin - vip)/(vfs - vfn)
 
 * per cycle: common modes at the end of phase 2, code in the middle of the next phase 2
 let ncycles = 40
-let bad = vector(ncycles)
-let code = vector(ncycles)
+let bad = vector(ncycles)*0
+let code = vector(ncycles)*0
 let n = 0
 while n lt ncycles
   let tn = 781.25n/4 + n*781.25n

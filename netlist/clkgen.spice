@@ -7,8 +7,7 @@
 *   p1 falls ahead of p1d (early delay), p2 ahead of p2d.  A phase rises only
 *   after the other phase's delayed output has fallen at its own pin and the
 *   non-overlap delay has passed.
-*   latch (comparator evaluate) rises a few ns after p1, once p1d has moved,
-*   and falls at the end of phase 1, just after p1d.
+*   latch (comparator evaluate) rises about 80 ns after p1d and falls with it.
 *   lclk (logic clock) rises a fixed delay after latch and falls with it.
 *
 * Targets (architecture): non-overlap 5-15 ns and early 2-5 ns at every corner;
@@ -58,14 +57,14 @@ XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*
 * lengthens one and shortens the other.  The drivers (2/5) stay well under the
 * resistor (R ~ 8-25 kOhm), so their corner spread adds little.  cs >= 10 um keeps
 * the MIM edge term (dw) small against its area term.
-.subckt clkgen_dly a y vdd vss rl=8 cs=10
+.subckt clkgen_dly a y vdd vss rl=8 cs=10 wn2=2 wp2=7 wn3=0.84 wp3=3
 XI1 a m1 vdd vss clkgen_inv wn=2 wp=5
 XR1 m1 r1 vss sky130_fd_pr__res_high_po_0p35 l={rl} mult=1
 XC1 r1 vss sky130_fd_pr__cap_mim_m3_1 W={cs} L={cs} MF=1
-XI2 r1 m2 vdd vss clkgen_invl wn=2 wp=7
+XI2 r1 m2 vdd vss clkgen_invl wn={wn2} wp={wp2}
 XR2 m2 r2 vss sky130_fd_pr__res_high_po_0p35 l={rl} mult=1
 XC2 r2 vss sky130_fd_pr__cap_mim_m3_1 W={cs} L={cs} MF=1
-XI3 r2 m3 vdd vss clkgen_invl wn=0.84 wp=3
+XI3 r2 m3 vdd vss clkgen_invl wn={wn3} wp={wp3}
 XI4 m3 y vdd vss clkgen_inv wn=0.84 wp=2
 .ends clkgen_dly
 
@@ -94,8 +93,13 @@ XA1 n1a n1b vdd vss clkgen_inv
 XB1 n1b n1c vdd vss clkgen_inv wn=0.84 wp=2
 * early delay p1 -> p1d: 3.4 ns at tt (2.8 ff, 4.4 ss); rl = 8 um of 0.35 um poly
 XE1 n1c n1e vdd vss clkgen_dly rl=8 cs=10
-* latch follows p1d by two unit gates, so it rises after the top plates have moved
-XG1 n1e n1f vdd vss clkgen_inv
+* comparator clock: latch = p1d AND p1d delayed
+* The comparators' bottom plates step onto the ladder taps at p1d, and the taps need
+* about 80 ns to recover before the decision. The delay is an RC of the ladder's own poly
+* and MIM, so it tracks the taps' recovery over the corners. Small readers keep the
+* crowbar current of the slow ramps down.
+XL1 n1e n1l vdd vss clkgen_dly rl=42 cs=24 wn2=0.42 wp2=1.5 wn3=0.42 wp3=1.5
+XG1 n1l n1e n1f vdd vss clkgen_nand2
 XH1 n1f n1g vdd vss clkgen_inv wn=0.84 wp=2
 * complements: one inverter from the same tap, then the same driver (skew < 0.3 ns)
 XC1 n1c n1cb vdd vss clkgen_inv wn=0.84 wp=2
@@ -116,8 +120,8 @@ Cw_fb1 fb1 vss 10f $ estimated wire load
 XA2 n2a n2b vdd vss clkgen_inv
 XB2 n2b n2c vdd vss clkgen_inv wn=0.84 wp=2
 XE2 n2c n2e vdd vss clkgen_dly rl=8 cs=10
-* the load of XG1 on n1e, for equal early delays in both phases
-XG2 n2e n2f vdd vss clkgen_inv
+* the load of XL1 and XG1 on n1e, for equal early delays in both phases
+XG2 n2e n2f vdd vss clkgen_inv wn=2.84 wp=6
 XC2 n2c n2cb vdd vss clkgen_inv wn=0.84 wp=2
 XD2 n2e n2eb vdd vss clkgen_inv wn=0.84 wp=2
 XO6 n2c p2 vdd vss clkgen_drv
@@ -133,7 +137,7 @@ Cw_fb2 fb2 vss 10f $ estimated wire load
 * ~5 uA) discharging a MIM capacitor (12 x 12 um, ~0.3 pF); a 2 um pfet restores
 * the node in a few ns while latch is low.  Long-channel current falls with
 * temperature as its threshold does, so the delay spreads only 1.8x over the
-* corners: 47 ns at tt, 37 ns at ff, 68 ns at ss (selects settled 218 ns before
+* corners: 47 ns at tt, 37 ns at ff, 68 ns at ss (selects settled 112 ns before
 * phase 2 at ss with 100 ns of logic).  lclk = latch AND late, so it falls with latch.
 XMS1 ns n1g vss vss sky130_fd_pr__nfet_01v8 L=7 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS2 ns n1g vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -144,6 +148,7 @@ XS2 nsb n1g lkn vdd vss clkgen_nand2
 XS3 lkn lk vdd vss clkgen_inv wn=0.84 wp=2
 XO10 lk lclk vdd vss clkgen_drv
 Cw_n1g n1g vss 5f $ estimated wire load
+Cw_n1l n1l vss 5f $ estimated wire load
 
 * reset for the OTAs' start-up presets
 XRST rst_n rst vdd vss clkgen_inv
