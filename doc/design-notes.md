@@ -192,7 +192,41 @@ the review table) and from the review of the revised plan (R10 to R17).
 
 ### Flash quantizer (comparator, ladder, flash, clkgen; benches quant, comp, clkgen)
 
-(entries follow from the flash work)
+- **quant_thr, attempt 3: 0.219 step** (mean of 10 fixed-seed samples at typical, samples
+  0.144 to 0.309; limit 0.4; attempts 1 and 2 were 0.490 and 0.418). The change of topology:
+  each comparator samples O2 on two 100 fF capacitors in phase 2 (top plates reset to VCM),
+  and in phase 1 their bottom plates step onto the taps, so both gates sit at VCM at the
+  threshold and both input devices conduct. The budget from the kit's draws over the 150
+  comparators of the ten samples: sigma(dVt) 2.32 mV for the input pair (W=6 L=1) and
+  5.49 mV for the latch nfets, sensitivities 1.133 and 0.078 mV a mV at the input, so a
+  random sigma of 2.66 mV (0.067 step, 0.20 at 3 x RMS). The draws alone predict 0.193, the
+  nominal systematic part is 0.095, and the two account for the measured 0.219 (predicted and
+  measured errors of each comparator correlate at 0.73). Attenuation onto the gates 0.88.
+- **A shared ladder tap moved the partner's threshold** (review case: 0.37 step at comparator
+  1). Fix: two ladders, A for every refp and B for every refn, each of 20 segments of about
+  1 kohm with 1 pF a tap (80 uA from VREFP at typical).
+- **End thresholds compressed by up to 0.72 step** with a W=1/1 lvt transmission gate on p1d.
+  The common-mode gate kick at the latch edge (about 160 mV) flowed through a gate whose
+  resistance depends on level, about 1.2 kohm at 0.52 V and 7.9 kohm at 1.08 V. Fix: nfet
+  W=2 with pfet W=12, equal resistance at both ends; worst error 0.15 step.
+- **Thresholds expanded by up to 0.15 step** from the taps' recovery, 30 ns after p1d. Every
+  bottom plate steps from O2 onto its tap at p1d. Fix: a smaller input pair (W=12 to W=6,
+  less charge a step) and the latch 80 ns after p1d (nominal 3 x RMS 0.23 at 30 ns, 0.085 at
+  80 ns); 0.25 pF taps made it worse (0.35). The delay is an RC of the ladder's own poly and
+  MIM in clkgen, so it follows the taps over the corners: 80 / 107 / 64 ns at tt / ss / ff,
+  leaving 160 / 112 / 187 ns of select margin.
+- **Loose time steps moved the thresholds.** trtol 10 with chgtol 1e-13 moved them by up to
+  0.19 step and was rejected; reltol 1e-3 with a 10 ns step limit agrees within 0.3 mV of
+  reltol 1e-4.
+- **ngspice crashes on `alter @m...[delvto]`**, so the sensitivities were taken with series
+  gate sources.
+- **The quant bench's search.** One transient with OTA2 in its int2 network held in phase 1
+  (its CMFB node held through 1e6 H as in the OTA benches, the summing nodes by a slow loop
+  so that a sample's OTA offset cannot rail it); after each decision int2's inputs step to
+  the next level and each threshold is bisected to 1.6 mV (0.04 step), reading O2 just before
+  p2 falls, the real sampling instant. Skipping comparators already resolved changed O2's
+  settling history by about 1 mV and missed targets, so the order stays fixed. CPU: 70 to
+  130 s a sample, 118 s on average under load against 90 s.
 
 ### Drawn array (dac_array; bench array)
 
