@@ -1,5 +1,6 @@
 clkgen check: phases, non-overlap, early phases, comparator and logic clocks
-* CLK at 1.28 MHz, 50% duty, 1 ns edges, through 50 ohm; 0.5 pF on every output.
+* CLK at 1.28 MHz, 50% duty, 1 ns edges, through 50 ohm; 0.5 pF on every output, and the
+* flash's pfet gates on top of it on p1db (1.26 pF) and p2db (0.63 pF).
 * Times are taken at vdd/2 in the third clock period (the first two settle).
 *   nonoverlap_12_ns  p1d falls -> p2 rises       nonoverlap_21_ns  p2d falls -> p1 rises
 *   early_1_ns        p1 falls  -> p1d falls      early_2_ns        p2 falls  -> p2d falls
@@ -21,11 +22,11 @@ crst rst 0 0.05p
 cp1 p1 0 0.5p
 cp1d p1d 0 0.5p
 cp1b p1b 0 0.5p
-cp1db p1db 0 0.5p
+cp1db p1db 0 1.76p
 cp2 p2 0 0.5p
 cp2d p2d 0 0.5p
 cp2b p2b 0 0.5p
-cp2db p2db 0 0.5p
+cp2db p2db 0 1.13p
 clatch latch 0 0.5p
 clclk lclk 0 0.5p
 
