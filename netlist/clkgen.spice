@@ -1,19 +1,4 @@
-* clkgen: two-phase non-overlapping clock generator of jinreq, with early
-* (top-plate) and delayed (bottom-plate) phases, their complements, the
-* comparator clock and the logic clock.  Transistors and kit parts only; the
-* only source of phases in the IP.
-*
-*   CLK high: phase 1 (p1, p1d high); CLK low: phase 2 (p2, p2d high).
-*   p1 falls ahead of p1d (early delay), p2 ahead of p2d.  A phase rises only
-*   after the other phase's delayed output has fallen at its own pin and the
-*   non-overlap delay has passed.
-*   latch (comparator evaluate) rises about 80 ns after p1d and falls with it.
-*   lclk (logic clock) rises a fixed delay after latch and falls with it.
-*
-* Targets (architecture): non-overlap 5-15 ns and early 2-5 ns at every corner;
-* lclk 40-60 ns after latch at tt, >= 30 ns at ff, selects settled 50 ns before
-* phase 2 at ss (lclk + 100 ns of logic); each output drives 0.5 pF, edges <= 2 ns.
-* Checked by benches/clkgen.sp.
+* clkgen: non-overlapping two-phase clocks with early and late phases, comparator and logic clocks
 
 * ---- gates (one finger each: ad = as = 0.29 W, pd = ps = 2 (W + 0.29)) --------
 

@@ -1,6 +1,4 @@
-* dac: the eleven element switches of the segmented DAC (a level above dac_switch).
-* sel0..sel3: the four coarse elements (4 units each, plates cp*0..3); sel4..sel10: the seven
-* fine units (plates fp*0..6). Bottom-plate phases: p1d, p2d and the complement p2db.
+* dac: the eleven element switches of the segmented DAC, coarse sel0..sel3, fine sel4..sel10
 .subckt dac sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 p1d p1db p2d p2db vrefp vrefn vcm
 + cpp0 cpp1 cpp2 cpp3 fpp0 fpp1 fpp2 fpp3 fpp4 fpp5 fpp6
 + cpn0 cpn1 cpn2 cpn3 fpn0 fpn1 fpn2 fpn3 fpn4 fpn5 fpn6 vdd vss

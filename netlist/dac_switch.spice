@@ -1,13 +1,4 @@
-* dac_switch: one DAC element's bottom-plate switches, both sides, and their driver.
-* The logic's select drives only the first inverter here (the d_cosim bridge never drives a
-* switch). Phase 1 (p1 high): both plates to VCM. Phase 2 (p2 high): a selected element
-* (sel = 1) puts botp on VREFP and botn on VREFN: a bottom plate that rises by 0.4 V moves
-* the output of its side's integrator down by 0.4 Cu/Ci1 (botp sits on the summing node
-* whose feedback capacitor goes to outp), so a selected element subtracts; an element not
-* selected does the opposite. p1, p2 are the late (bottom-plate) phases p1d, p2d at the
-* instance; p2b is the complement of that phase.
-* Ports: sel p1 p1b p2 p2b vrefp vrefn vcm botp botn vdd vss  (a differential element has two
-* bottom plates, so the architecture's one 'bot' is botp and botn here; see the design notes).
+* dac_switch: one DAC element's bottom-plate switches, both sides, and their driver
 .subckt dac_switch sel p1 p1b p2 p2b vrefp vrefn vcm botp botn vdd vss
 * driver: two minimum inverters give selb and a buffered sel (each drives four switch gates,
 * about 8 fF; edges under 1 ns, far inside the 50 ns before phase 2).
@@ -28,9 +19,8 @@ XNN1 botn p2 nna vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 
 XNN2 nna sela vrefn vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPN1 botn p2b pna vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPN2 pna sela vrefp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* phase 1 reset to VCM = 0.8 V: lvt nfet (DR-5), Vgs >= 0.82 V at 1.62 V; W=2 gives a few
-* kohm at ss_1v62_m40, tau about 3 ns with 600 fF. Only the difference of the two plates
-* matters to the charge, and both go to the same VCM node.
+* phase 1 reset to VCM
+* lvt, because a standard-Vt gate does not pass 0.8 V at ss_1v62_m40.
 XRP botp p1 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRN botn p1 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * estimated wire loads of the bottom-plate nets (switch to array, about 100 um of metal)

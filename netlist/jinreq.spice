@@ -1,12 +1,4 @@
-* jinreq: the whole modulator (top level; decks .include it with int1, int2, flash and dac).
-* Second-order loop of the architecture: I1 (int1) -> O2 (int2, with the feed-forward of I1)
-* -> 15-comparator flash -> logic (thermometer ones count, ReQ, coarse and fine DWA, run by
-* Verilator through d_cosim) -> segmented DAC switches -> int1. One clock generator makes
-* every phase; one bias network biases both OTAs from the 10 uA bench current.
-* The logic is the only digital part: its inputs are the comparators' rail-to-rail outputs
-* (each also loaded by a real gate in flash) and the clock generator's lclk; its outputs
-* drive the dac_switch input inverters (a bridge never drives an analog block directly)
-* and the output pins y3..y0.
+* jinreq: the whole modulator, top level
 .subckt jinreq vinp vinn vrefp vrefn vcm vcmi ibias clk rst_n y3 y2 y1 y0 vdd vss
 XCLK clk rst_n p1 p1d p1b p1db p2 p2d p2b p2db latch lclk rst vdd vss clkgen
 XBIAS ibias vbn1 vbp1 vbcn1 vbcp1 vbn2 vbp2 vbcn2 vbcp2 vdd vss bias
