@@ -220,6 +220,14 @@ the review table) and from the review of the revised plan (R10 to R17).
   reltol 1e-4.
 - **ngspice crashes on `alter @m...[delvto]`**, so the sensitivities were taken with series
   gate sources.
+- **The flash misses at the crossing fs_1v62_m40.** `make crossed` gave a nominal 3 x RMS
+  threshold error of 0.535 step there (0.065 to 0.181 at the eight other crossings). The errors
+  are 0.03 to 0.28 step in every comparator, the middle one included, whose two taps sit at
+  the same level, so the level-dependent resistance of the tap switches is not the cause; a
+  run with the latch 120 ns after p1d gave 0.499, so the taps' recovery is not either. Still
+  open: the skewed SR latch loads its two input inverters unequally, and fast nfets with slow
+  pfets at -40 C make that asymmetry largest; the bench's fixed visiting order could also
+  leave a settling history in O2 that differs between the even and the odd comparators.
 - **The quant bench's search.** One transient with OTA2 in its int2 network held in phase 1
   (its CMFB node held through 1e6 H as in the OTA benches, the summing nodes by a slow loop
   so that a sample's OTA offset cannot rail it); after each decision int2's inputs step to
