@@ -1,16 +1,7 @@
 * sw bench: switch settling and bootsw terminal voltages
-* Every switch is closed by a 1 ns edge through 50 ohm at t = 5 ns and the held voltage is
-* read 370 ns later, the end of a phase (T/2 less the non-overlap). The source is the level
-* through the impedance it has in the modulator; the load is the capacitor the switch drives
-* there, precharged 0.4 V away (toward VCM) from the level, so that every case settles a
-* step. err = |V(load) - level| in ppm of the 0.8 V full scale; 0.01 % is 100 ppm.
-* Levels 0.4, 0.8, 0.9 and 1.2 V for every type, whatever it passes in the modulator:
-*   bootsw  input and Cs bottom plate (passes the input, 0.4..1.2 V), 2.25 pF, 100 ohm source
-*   lvtn    lvt nfet VCM resets (Cs, Cs2, DAC plates pass 0.8 V), W=4, 2.25 pF, 10 ohm source
-*   tg      lvt transmission gate of Cs2 (passes I1, 0.7..0.9 V), 0.375 pF, 1 kohm (OTA1 out)
-*   top     plain nfet of the top plates (passes VCMI = 0.35 V), W=8, 5.7 pF, 10 ohm
-*   dacp/dacn  dac_switch's reference paths: botp to VREFP 1.2 V (sel = 1) and botn to VREFN
-*           0.4 V, 4-unit element 0.6 pF, 10 ohm references; and dac_switch's VCM reset (0.8 V)
+* Each switch closes at 5 ns and its load is read at the end of the phase, 370 ns later.
+* Each load starts 0.4 V from its level toward VCM, so every case settles a step, and each
+* source has the impedance it has in the modulator. Errors are in ppm of the 0.8 V full scale.
 .param tph=370n
 Vvdd vdd 0 {vdd}
 Vg g_s 0 pulse(0 {vdd} 5n 1n 1n {tph} 1u)
