@@ -59,7 +59,7 @@ Vinn vinn_s 0 pwl({pwl(-1)})"""
         print(f"Error: {failure}")
         return 1
     print(f"recover_cycles = {cycles_back}")
-    print(f"settled_before = {recovery(y[:BEFORE + OVER], WINDOW, LEVEL)}")
+    print(f"settled_before = {recovery(y[:BEFORE], 0, LEVEL)}")
     during = mod.T0 + np.arange(BEFORE, BEFORE + OVER + 8) * mod.T - 2e-9
     for name in ("o1", "o2"):
         wave = np.loadtxt(folder / f"{name}.txt")
