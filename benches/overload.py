@@ -8,9 +8,11 @@ import numpy as np
 
 import modulator as mod
 
-BEFORE, OVER, AFTER = 32, 32, 64
+BEFORE, OVER, AFTER = 48, 32, 80
 LEVEL, OVERLOAD = 0.25, 1.2
-WINDOW, TOLERANCE = 16, 0.01        # one code more or less in 16 cycles moves the mean by 0.83 % FS
+# A 16-cycle mean of this loop wanders by two codes (1.7 % FS) now and then in steady state, so
+# recovery is judged on 32 cycles, where one code is 0.42 % FS.
+WINDOW, TOLERANCE = 32, 0.01
 
 
 def recovery(codes, start, target):

@@ -12,7 +12,7 @@ from overload import WINDOW, recovery  # noqa: E402
 QUARTER = [9, 10, 9, 9, 10, 9, 10, 9, 9, 10, 9, 10, 9, 9, 10, 9]
 
 
-def record(bad_cycles, after=64):
+def record(bad_cycles, after=96):
     return [15] * bad_cycles + (QUARTER * 8)[:after]
 
 
@@ -35,7 +35,7 @@ def test_start_is_honoured():
 
 
 def test_a_late_excursion_counts():
-    codes = record(0, 80)
+    codes = record(0, 112)
     codes[50] = 15
     assert recovery(codes, 0, 0.25) == 51
 
