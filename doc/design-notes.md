@@ -190,6 +190,24 @@ the review table) and from the review of the revised plan (R10 to R17).
   integrators with the bias cell, scratch run). The bench's bias current also came up before
   the supply, which no reference does; it now follows the supply.
 
+### Whole modulator (benches dc, startup, overload)
+
+- **Start-up with reset released at the 90 % point** failed at ss_1v62_m40: the codes stayed
+  at 7 for eleven cycles while the bias lines came up, and no 16-cycle window was in range by
+  31 us. Fix: reset held 3 us past the 90 % point, as a power-on reset would; settle_us is
+  then 13.80 / 16.15 / 16.15 us at tt / ss / ff (startup bench, signoff sim).
+- **The startup bench's first judge read every cycle as bad**, because ngspice's
+  `vector(n)` holds 0 .. n-1, not zeros. Fix: `vector(n)*0`.
+- **This loop's codes are busier than the first landing's.** At +1/4 FS DC the dc run at
+  typical gave codes 6 to 12 (8 to 11 nearly always) where the first landing gave 9 and 10
+  alone. A loop model with ideal thresholds gives 9 and 10, and with thresholds 0.05 step off
+  gives 8 to 11, so this is the flash's small nominal errors, not a fault; the first landing's
+  compressed flash hid it. A 16-cycle code mean then wanders by two codes (1.7 % FS) now and
+  then, so the overload bench judges recovery on 32-cycle means (one code is 0.42 % FS).
+- **Overload.** 1.2 FS for 32 cycles drives both integrators to the rails (O1 1.62 V and O2
+  1.76 V differential at typical); after the input returns to +1/4 FS the 32-cycle code means
+  are in range again after 20 cycles at typical and 8 at ss_1v62_m40 (make overload).
+
 ### Flash quantizer (comparator, ladder, flash, clkgen; benches quant, comp, clkgen)
 
 - **quant_thr, attempt 3: 0.219 step** (mean of 10 fixed-seed samples at typical, samples
