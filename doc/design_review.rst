@@ -29,14 +29,14 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - blocking
      - Margins taken in both phases' networks with the CMFB capacitors in hold.
      - ota1 and ota2 benches print DM and CM margins in each phase; rows ota1_pm and
-       ota2_pm take the worst (CI, every corner).
+       ota2_pm take the worst (CI, every corner). Today 68.2 and 65.5 deg at the worst corner.
    * - DR-2
      - Ladder span misstated
      - Taps spread over 16/15 g Vr put every threshold 8/7 too wide and the end thresholds
        a full step off.
      - blocking
      - Ladders of 20 equal segments of Vr/20; comparator k on taps k and 16 - k.
-     - quant bench prints every threshold against its ideal (CI).
+     - quant bench prints every threshold against its ideal (CI). Today at most 0.05 step nominal at typical.
    * - DR-3
      - "Ladder step" has two readings, a factor 2 apart
      - A 26 mV 3-sigma error passes one reading and fails the other.
@@ -50,14 +50,14 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - major
      - Cs and Ci1 are units of the drawn common-centroid array.
      - dac_array drawn and extracted; array row (array_ratio, CI) prints Cs/(15 Cu); dc
-       and startup simulate the extracted array (CI).
+       and startup simulate the extracted array (CI). Today 0.0036 % at worst, Cs/(15 Cu) = 0.999996.
    * - DR-5
      - Mid-supply switches off at ss_1v62_m40
      - A standard-Vt transmission gate is off between about 0.75 and 1.0 V.
      - blocking
      - Bootstrapped input switches, lvt switches elsewhere.
      - sw bench settles every switch type at 0.4, 0.8, 0.9 and 1.2 V; row sw_settle (CI,
-       every corner).
+       every corner). Today 2.9 ppm at worst.
    * - DR-6
      - OTA and comparator input common mode of 0.8 V does not fit 1.62 V
      - A PMOS pair at 0.8 V is off at 1.62 V.
@@ -65,34 +65,34 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - OTA inputs at VCMI = 0.35 V on lvt PMOS pairs; comparator gates reset to VCM behind
        sampling capacitors.
      - OTA benches print saturation margins (rows ota1_sat, ota2_sat); comp bench's
-       decision time (row comp_decision), CI, every corner.
+       decision time (row comp_decision), CI, every corner. Today 58.5 and 56.7 mV, 3.37 ns at worst.
    * - DR-7
      - No operating point with the CMFB in hold
      - In hold the CMFB node sees only capacitors, so at DC the output common mode runs to
        a rail.
      - major
      - CMFB settled in a clocked transient and held for DC only.
-     - OTA benches print the output common mode and fail beyond 50 mV (CI).
+     - OTA benches print the output common mode and fail beyond 50 mV (CI). Today within 12 mV.
    * - DR-8
      - Stable input range stated only in band
      - STF reaches 3 at fs/2: about -11 dBFS is the largest stable input there.
      - major
      - Datasheet states the range against frequency; overload and recovery shown.
      - ``make overload`` (transistors, typical and ss_1v62_m40). The model's sweep of the
-       stable range comes with the model.
+       stable range comes with the model. Today back in range 20 cycles after the overload at typical, 8 at ss_1v62_m40.
    * - DR-9
      - Budget left out 1/f noise
      - OTA1's flicker noise, raised 2.5 times to the input, was about 69 uV in band.
      - major
      - Large lvt input and folding devices.
-     - ota1 bench prints in-band 1/f and thermal noise from .noise, an estimate (CI).
+     - ota1 bench prints in-band 1/f and thermal noise from .noise, an estimate (CI). Today 3.1 to 4.1 uV rms at OTA1's input.
    * - DR-10
      - CI time did not close
      - The dc netlist is about 900 devices; a ramped threshold bench took minutes a sample.
      - major
      - Fast comparator clock with short passes; relaxed transient tolerances in the dc
        bench; CPU time printed by CI.
-     - CI prints its wall time and the CPU time of its simulations (at most 200 minutes).
+     - CI prints its wall time and the CPU time of its simulations (at most 200 minutes). Today the dc bench takes 37 to 40 minutes a corner in CI against 20, and a quant sample 70 to 130 s on a quiet machine against 90: both still missed.
    * - R1
      - Kickback compresses the flash inside the loop (with R1b, the tone shows it)
      - dc deck, 16 cycles: O2 of +600 / +832 / -661 / -854 mV gave codes 10 / 13 / 5 / 3
@@ -102,14 +102,14 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - Each comparator samples O2 on its own capacitors in phase 2 and subtracts the
        reference on them in phase 1, so O2 is disconnected when the latch fires.
      - dc bench prints loop_mv_per_code from its own waveforms (CI); ``make tone`` at
-       typical and ss_1v62_m40.
+       typical and ss_1v62_m40. Today 77.7 / 82.7 / 77.4 mV a code at tt / ss / ff against 80.
    * - R2
      - The quant bench cannot see R1
      - Each comparator had its own 1 kohm / 0.25 pF source; on one shared node the same
        ramps gave -174 / +150 mV of kick.
      - major
      - The bench drives all 15 comparators from OTA2 in its int2 network.
-     - quant bench (CI, 10 samples at typical).
+     - quant bench (CI, 10 samples at typical). It resolves each threshold to +-0.02 step, not the 0.01 step of the architecture's bench plan, to keep the CPU time near 90 s a sample; that adds about 0.012 step rms.
    * - R3
      - Comparator offset budget cannot close
      - At the end comparators each high-level input device counted 2 mV a mV because its
@@ -117,14 +117,14 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - blocking
      - Two-input StrongARM whose gates both sit at VCM at the threshold (change of
        topology), budget from the kit's own draws.
-     - quant_thr, third attempt (CI).
+     - quant_thr, third attempt (CI). Today 0.219 step, met.
    * - R4
      - Reset drives the DAC to -23 units
      - All selects 0 in reset: I1 reaches +1.37 V and O2 the rail after one dump.
      - major
      - Reset clears the logic's state alone; the code and selects follow the flash.
      - jinreq_logic's own check over every cycle, reset cycles included;
-       tests/cases/cosim_smoke.sp reads -15 units in reset.
+       tests/cases/cosim_smoke.sp reads -15 units in reset (run by hand).
    * - R5
      - Bootstrapped switch gate-oxide overstress
      - ff_1v98_85, input 1.2 V: the boost pfet's gate at 0 V under a source at the boosted
@@ -133,7 +133,7 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - The standard arrangement: no device holds more than vdd between gate, source and
        drain.
      - sw bench prints every device's settled and peak voltages; row boot_stress (CI, every
-       corner).
+       corner). Today exactly vdd settled; the peaks are open (design notes).
    * - R6
      - No OTA headroom at 1.62 V and 85 C
      - ota2's PMOS cascode -67 mV into saturation at ff/1.62 V/85 C; OTA1 53 dB and OTA2
@@ -142,20 +142,20 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - Cascode bias from diodes at the stacks' own device types and densities; lower
        source and sink densities.
      - OTA benches print the gain at each swing end and the worst margin; rows ota1_sat,
-       ota2_sat, ota2_gain_hi, ota2_gain_lo (CI); ``make crossed``.
+       ota2_sat, ota2_gain_hi, ota2_gain_lo (CI); ``make crossed``. Today 58.5 / 56.7 mV and 56.5 dB at worst, every OTA row met at the nine crossings.
    * - R7
      - Start-up leans on the SC CMFB and is judged on common mode alone
      - ss_1v62_m40: outputs at vdd from 3.3 to 11.9 us, codes wrong until 19.7 us.
      - major
      - Full analog reset (outputs to VCM, CMFB nodes to vbn, summing nodes to VCMI) and a
        power-on reset held 3 us past the supply's 90 % point.
-     - startup bench judges the common modes and a 16-cycle code mean (row startup, CI).
+     - startup bench judges the common modes and a 16-cycle code mean (row startup, CI). Today 13.8 / 16.1 / 16.1 us.
    * - R8
      - Generated views where the field writes by hand
      - dac_array.spice and the 764-line quant deck came from Python writers.
      - minor
      - Both written by hand; the generators are gone.
-     - LVS of the drawn array against netlist/dac_array.spice (CI).
+     - LVS of the drawn array against netlist/dac_array.spice (CI). Today a match.
    * - R9
      - Review table not where the specification puts it
      - docs/review.md had no failing case or severity.
@@ -168,7 +168,7 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
        t15 and t1 unequally: 14.9 mV (0.37 step) of threshold shift.
      - blocking
      - Two ladders, so that each tap feeds one comparator input.
-     - quant bench with all 15 comparators on the ladders (CI).
+     - quant bench with all 15 comparators on the ladders (CI). Open at the crossing fs_1v62_m40 (0.535 step nominal, signoff/pending).
    * - R11
      - The taps do not settle between p1d and the latch
      - With 1 kohm segments, 10 ns after p1d the systematic error was 0.51 step
@@ -182,7 +182,7 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - 15 sampling capacitors a side load O2 directly: about 1.6 to 2.3 pF.
      - major
      - OTA2 resized for that load.
-     - ota2 bench loads it so and prints o2_settle_uv (row o2_settle, CI).
+     - ota2 bench loads it so and prints o2_settle_uv (row o2_settle, CI). Today 52.5 uV at worst.
    * - R13
      - The quant bench's clock is too fast for O2 to settle, and its CPU time was not
        budgeted
@@ -190,13 +190,13 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
        sample estimated.
      - major
      - Thresholds read as the O2 that each comparator sampled; passes budgeted.
-     - quant bench time recorded.
+     - quant bench time recorded (README).
    * - R14
      - Attenuation nearer 0.53 than 0.7
      - W=6 L=2 at 100 fF.
      - minor
      - Budget with the simulated attenuation.
-     - quant_thr (CI).
+     - quant_thr (CI). Today a = 0.88.
    * - R15
      - A W/5 cascode-bias diode cannot give 50 mV of margin
      - pfet stack at 1.62 V: 0-16 mV at ff/85 C.

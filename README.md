@@ -1,115 +1,147 @@
 # jinreq
 
 jinreq is a second-order, 4-bit, switched-capacitor delta-sigma modulator IP in SKY130
-(sky130_fd_pr) for the auscultation channel of a wearable digital stethoscope: a 20 kHz band
-at a 1.28 MHz clock (OSR 32), aiming at 74 dB SNDR from 1.62 to 1.98 V and -40 to 85 C. Its
-feedback DAC is a segmented cap_mim_m3_1 array, a coarse bank of four 4-unit elements and a
-fine bank of seven units, each with its own rotate-by-code (DWA) element selection, behind a
-first-order noise-shaped requantizer (ReQ) that moves the coarse/fine gain mismatch out of
-band. The fine code is signed and one bit wider than its share of the code; the DC offset
-that this adds (the 2^N_F term of "Dynamic Element Matching Techniques for Delta-Sigma ADCs
-with Large Internal Quantizers", 2004, section 5.2) is removed by the fourth coarse element.
-Five analog blocks are hand-written SPICE on transistors; the ReQ and DWA logic is
-SystemVerilog, run inside ngspice through d_cosim and Verilator.
+(sky130_fd_pr) for the auscultation channel of a wearable digital stethoscope. It converts a
+20 kHz band at a 1.28 MHz clock (OSR 32) and is designed for 74 dB SNDR from 1.62 to 1.98 V
+and -40 to 85 C. Its feedback DAC is a segmented cap_mim_m3_1 array, a coarse bank of four
+4-unit elements and a fine bank of seven units, each with its own rotate-by-code (DWA)
+selection, behind a first-order noise-shaped requantizer (ReQ) that moves the coarse/fine
+gain mismatch out of band. The fine code is signed and one bit wider than its share of the
+code. The DC offset that this adds, the 2^N_F term of "Dynamic Element Matching Techniques
+for Delta-Sigma ADCs with Large Internal Quantizers" (2004), section 5.2, is removed by the
+fourth coarse element. Five analog blocks are hand-written SPICE on transistors; the ReQ and
+DWA logic is SystemVerilog, run inside ngspice through d_cosim and Verilator.
 
 ```
              +------------- int1 ------------+      +---- int2 ----+
- vinp/vinn --| bootsw -> Cs (15 Cu) --+      |      |  Cs2, Cff    |      +- flash -------------+
-             |                        +-> OTA1 +-I1->|  -> OTA2 ----+-O2-->| 15 StrongARM + SR    |
-             | DAC: 4 x 4Cu + 7 x Cu -+  Ci1 |  |   |  Ci2         |      | on a 20-segment      |
-             +-----^-------------------------+  +-->| (Cff crossed)|      | res_high_po ladder   |
-                   | bottom plates                  +--------------+      +---------+-----------+
-             +-----+------+       sel[10:0]      +--------------------------+        | therm[14:0]
-             | dac        |<---------------------| jinreq_logic (d_cosim)   |<-------+
+ vinp/vinn --| bootsw -> Cs (15 Cu) --+      |      |  Cs2, Cff    |      +- flash ----------------+
+             |                        +-> OTA1 +-I1->|  -> OTA2 ----+-O2-->| 15 comparators, each  |
+             | DAC: 4 x 4Cu + 7 x Cu -+  Ci1 |  |   |  Ci2         |      | samples O2 on 2 caps, |
+             +-----^-------------------------+  +-->| (Cff crossed)|      | then a 2-input        |
+                   | bottom plates                  +--------------+      | StrongARM; ladders A/B|
+             +-----+------+       sel[10:0]      +--------------------------+   +--------+--------------+
+             | dac        |<---------------------| jinreq_logic (d_cosim)   |<-----------+ therm[14:0]
              | 11 x       |                      | ones count -> ReQ ->     |
              | dac_switch |                      | coarse DWA (4), fine DWA |---> y[3:0]
              +------------+                      | (7), registered on lclk  |
-  clk -> clkgen (p1, p1d, p2, p2d and complements, latch, lclk)   ibias -> bias (both OTAs)
+  clk, rst_n -> clkgen (p1, p1d, p2, p2d and complements, latch, lclk, rst)   ibias -> bias
 ```
 
-The loop (architecture, "Loop"): I1[n+1] = I1[n] + (x - y), O2[n+1] = O2[n] + 0.75 I1[n] +
-1.5 (I1[n+1] - I1[n]), y = Q(O2/0.75): NTF = (1 - z^-1)^2. Top ports: vinp vinn vrefp vrefn
-vcm vcmi ibias clk rst_n y3 y2 y1 y0 vdd vss.
+The loop is I1[n+1] = I1[n] + (x - y), O2[n+1] = O2[n] + 0.75 I1[n] + 1.5 (I1[n+1] - I1[n])
+and y = Q(O2/0.75), so NTF = (1 - z^-1)^2. Each comparator samples O2 on its own two
+capacitors in phase 2 and steps their bottom plates onto its ladder taps in phase 1, so O2 is
+disconnected when the latch fires, 80 ns after p1d. While rst_n is low the integrators and
+their common-mode loops are held at their zero state and the logic clears its ReQ error and
+DWA pointers; the code and the selects keep following the flash, so the DAC never leaves
+-15..+15 units. rst_n must stay low until 3 us after the supply reaches 90 %.
+
+| port | direction | function |
+|---|---|---|
+| vinp, vinn | in | differential input, common mode 0.8 V, full scale 0.8 V differential |
+| vrefp, vrefn | in | references, 1.2 and 0.4 V |
+| vcm, vcmi | in | 0.8 V common mode, 0.35 V OTA input common mode |
+| ibias | in | 10 uA bias current, pushed in from vdd |
+| clk | in | 1.28 MHz clock, phase 1 while high |
+| rst_n | in | reset, active low |
+| y3..y0 | out | quantizer code Y, 0..15; the DAC value is 2Y - 15 units |
+| vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Results
 
-All figures below come from one run: `bash .ci/run` (that is `make test`, which ends in
-`signoff run signoff/jinreq.toml`) on a clean clone of commit 1d4f049, with an empty HOME, on
-2026-12-20; its verdict was **SIGNOFF OPEN** (every failure on the pending list) and its wall
-time 2,339 s on 8 cores. Every figure is from the **schematic** (transistors and the kit's
-capacitors and resistors, with junction areas and estimated wire loads); nothing is extracted
-yet and the model does not exist yet. "CI" in the last column means that run.
+All figures below come from one run: `bash .ci/run` (that is `make test`) on a clean clone of
+commit 6a91210 with an empty HOME, on 2026-12-21. Its verdicts were **SIGNOFF PASS** for
+dac_array and **SIGNOFF OPEN** for jinreq (every failure on the pending list); its wall time
+was 2,420 s on 8 cores shared with two long tone runs. The dc and startup runs simulate the
+**extracted** array with every other block as **schematic** (transistors, the kit's
+capacitors and resistors, junction areas and estimated wire loads); the array row is
+extracted; every other row is schematic. The model does not exist yet.
 
-| row | figure | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | source | run |
-|---|---|---|---|---|---|---|---|
-| dc_mean_typ | dc.mean_err_pct | <= 0.5 %FS | **0.069** | | | schematic (whole modulator, 256 cycles, logic by d_cosim) | CI |
-| dc_mean | dc.mean_err_pct | <= 0.5 %FS, every corner | 0.069 | 0.000 | 0.000 | schematic | CI |
-| power | dc.power_mw | <= 0.8 mW at typical | **0.486** | (0.416) | (0.576) | schematic; ss and ff printed by the same runs, not judged | CI |
-| ota1_gain | ota1.dc_gain_db | >= 60 dB | 66.96 | 67.51 | 65.33 | schematic | CI |
-| ota1_pm | ota1.pm_worst_deg | >= 55 deg | 78.5 | 79.4 | 77.8 | schematic | CI |
-| ota2_pm | ota2.pm_worst_deg | >= 55 deg | 80.9 | 80.9 | 80.5 | schematic | CI |
-| quant_thr | quant.thr_3rms_steps, mean of 10 samples | <= 0.4 step | **0.418, unmet** (samples 0.328-0.663) | | | schematic, fixed-seed mismatch | CI |
-| startup | startup.settle_us | <= 20 us | 15.36 | 16.14 | 14.58 | schematic (whole modulator, supply ramp) | CI |
-| sndr, seg_loss, model_agree | model.*, dc.agree_pct | 74 dB, 2 dB, 0.25 %FS | not built | | | model | pending |
-| logic_*, flow_* | logic.*, flow.* | see the limits | not built | | | RTL, routed netlist | pending |
-| sw_settle (project) | sw.in_use_worst_err_ppm | <= 100 ppm FS | 0.5 | 2.5 | 1.25 | schematic | CI |
-| comp_decision (project) | sw.comp_tdec_ns | <= 20 ns | 1.41 | 2.17 | 1.02 | schematic | CI |
-| clk_nonoverlap_12 / _21 (project) | clkgen.nonoverlap_*_ns | 5-15 ns | 9.76 / 9.76 | 12.29 / 12.28 | 7.90 / 7.88 | schematic | CI |
-| clk_early_1 / _2 (project) | clkgen.early_*_ns | 2-5 ns | 3.47 / 3.45 | 4.41 / 4.41 | 2.77 / 2.76 | schematic | CI |
-| clk_sel_margin (project) | clkgen.sel_margin_ns | >= 50 ns | 239.8 | 218.2 | 250.4 | schematic | CI |
+| row | figure | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | source |
+|---|---|---|---|---|---|---|
+| dc_mean_typ | dc.mean_err_pct | <= 0.5 %FS | **0.069** | | | whole modulator, extracted array |
+| dc_mean | dc.mean_err_pct | <= 0.5 %FS | 0.069 | 0.069 | 0.000 | whole modulator, extracted array |
+| power | dc.power_mw | <= 0.8 mW at typical | **0.610** | (0.518) | (0.730) | whole modulator; ss and ff printed, not judged |
+| ota1_gain | ota1.dc_gain_db | >= 60 dB | 68.51 | 67.22 | 68.89 | schematic |
+| ota1_pm | ota1.pm_worst_deg | >= 55 deg | 70.8 | 68.2 | 71.9 | schematic |
+| ota2_pm | ota2.pm_worst_deg | >= 55 deg | 69.0 | 65.5 | 71.2 | schematic |
+| quant_thr | quant.thr_3rms_steps, mean of 10 samples | <= 0.4 step | **0.219** | | | schematic, fixed-seed mismatch |
+| startup | startup.settle_us | <= 20 us | 13.80 | 16.15 | 16.15 | whole modulator, extracted array |
+| array_ratio | array.ratio_err_pct | <= 0.25 % | 0.0031 | 0.0027 | 0.0036 | extracted (signoff/dac_array.toml) |
+| sndr, seg_loss, model_agree | model.*, dc.agree_pct | 74 dB, 2 dB, 0.25 %FS | not built | | | model, pending |
+| logic_*, flow_* | logic.*, flow.* | see the limits | not built | | | RTL, routed netlist, pending |
+| sw_settle (project) | sw.in_use_worst_err_ppm | <= 100 ppm FS | 0.5 | 2.5 | 2.875 | schematic |
+| boot_stress (project) | sw.boot_stress_ratio | <= 1 x vdd | 1.0 | 1.0 | 1.0 | schematic |
+| ota1_sat, ota2_sat (project) | ota*.sat_worst_mv | >= 50 mV | 70.7 / 68.6 | 58.5 / 56.7 | 79.0 / 74.5 | schematic |
+| ota2_gain_hi / _lo (project) | ota2.gain_hi_db, gain_lo_db | >= 50 dB | 60.94 / 60.94 | 61.88 / 61.88 | 56.48 / 56.45 | schematic |
+| o2_settle (project) | ota2.o2_settle_uv | <= 80 uV | 20.7 | 7.1 | 52.5 | schematic |
+| comp_decision (project) | comp.tdec_ns | <= 20 ns | 2.00 | 3.37 | 1.54 | schematic |
+| clk_nonoverlap_12 / _21 (project) | clkgen.nonoverlap_*_ns | 5-15 ns | 9.76 / 9.78 | 12.29 / 12.28 | 7.87 / 7.87 | schematic |
+| clk_early_1 / _2 (project) | clkgen.early_*_ns | 2-5 ns | 3.49 / 3.51 | 4.45 / 4.46 | 2.81 / 2.80 | schematic |
+| clk_sel_margin (project) | clkgen.sel_margin_ns | >= 50 ns | 159.4 | 111.6 | 186.7 | schematic |
 
-The dc runs' code means: 0.250694 at typical (codes 9 and 10, 119 and 73 times), 0.250000 at
-ss_1v62_m40 and ff_1v98_85 (120 and 72). Figures printed beside the rows by the same CI run
-(schematic): OTA1 GBW 25.3 / 29.2 / 23.1 MHz, supply current 138 / 132 / 143 uA, output
-common mode within 2.7 / 8.5 / 9.2 mV of VCM, in-band (20 Hz-20 kHz) input-referred 1/f
-noise 3.5 / 3.1 / 3.8 uV rms and thermal 2.0 / 1.6 / 2.3 uV rms (estimates from .noise), at
-tt / ss / ff; OTA2 DC gain 65.8 / 66.3 / 64.1 dB, GBW 48.9 / 58.6 / 45.6 MHz, 69 / 66 / 72 uA;
-the ladder's measured segment 39.96-40.04 mV over the ten samples.
+Printed beside the rows by the same run: the dc runs' code means 0.250694 / 0.249306 /
+0.250000 and O2 per code at the loop's own decisions 77.66 / 82.69 / 77.40 mV (designed 80)
+at tt / ss / ff. The planted faults were each caught: the bootstrapped switch's pull-down on
+vss (sw_settle) and a fine unit drawn 0.47 % large (array_ratio, which LVS passes).
 
-Bench times in that CI run (one thread each, eight cores shared by all benches): dc 1,823 /
-2,310 / 2,071 s at tt / ss / ff (alone on an idle machine, typical took 24 minutes), startup
-342 / 385 / 345 s, quant 141-176 s a sample, ota1 and ota2 14-26 s, clkgen 32-36 s, sw 8-10 s.
-The architecture's targets of 20 minutes a dc corner and 90 s a quant sample (design review
-DR-10) are both missed; see docs/review.md.
+Bench times in that run (one thread each, eight cores shared): dc 2,201 / 2,213 / 2,390 s at
+tt / ss / ff, startup 370-408 s, quant 295-320 s a sample, ota1 and ota2 25-28 s, clkgen 19 s,
+sw 4 s, comp 1 s. The targets of 20 minutes a dc corner and 90 s a quant sample are missed;
+on a quieter machine a quant sample takes 70-130 s.
+
+Runs outside CI, each with `signoff sim` on this tree (schematic blocks, extracted array):
+- `make crossed` (doc/crossed-corners.md): every row holds at the nine crossed corners but
+  one: the flash's nominal 3 x RMS threshold error is 0.535 step at fs_1v62_m40, listed in
+  signoff/pending.
+- `make overload`: after 32 cycles at 1.2 FS the 32-cycle code means are back within 1 % FS
+  of +1/4 FS after 20 cycles at typical and 8 at ss_1v62_m40.
+- `make tone`: see the design notes for its result.
 
 ## Set-up and commands
 
-A fresh machine of this project's kind (Debian with ngspice 45, Verilator, the sky130A kit
-under `PDK_ROOT`, and the `signoff` command) needs two commands:
+A fresh machine of this project's kind (Debian with ngspice 45, Verilator, Magic, Netgen,
+KLayout, the sky130A kit under `PDK_ROOT`, and the `signoff` command) needs two commands:
 
     make typ     # the main job: the whole modulator on transistors at typical, +1/4 FS DC,
-                 # 256 cycles, logic through d_cosim; prints mean_err_pct and power_mw
-    make test    # what CI runs (.ci/run): build from source (the d_cosim library, the
-                 # generated unit array), then `signoff run` on signoff/jinreq.toml
+                 # 256 cycles, logic through d_cosim, extracted array; prints mean_err_pct
+    make test    # what CI runs (.ci/run): build from source (the d_cosim library, the drawn
+                 # array), the tests of the benches' own measurements, then `signoff run` on
+                 # every configuration in signoff/
 
-Other targets: `make -j3 corners` (the dc bench at every corner, side by side), `make bench B=ota1
-CORNER=ss_1v62_m40` (one bench at one corner, while working), `make cosim`, `make clean`.
+Other targets: `make -j3 corners` (the dc bench at every corner), `make extract` (the dc bench
+at typical on the extracted array), `make dac-gds`, `make crossed`, `make -j2 tone`,
+`make -j2 overload`, `make bench B=ota1 CORNER=ss_1v62_m40` (one bench at one corner, while
+working), `make cosim`, `make clean`.
 
 **Required tool: `signoff`.** The project's sign-off is the machine's `signoff` command; the
 project does not wrap or re-implement its checks. Only its last line decides: **only SIGNOFF
 PASS is signed off.** SIGNOFF OPEN means that everything that failed stands on the list of
 open items, `signoff/pending`, which `make test` prints; each row there says what is unmet and
-why. `signoff/jinreq.limits.toml` is an exact copy of the locked limits; the configuration
-`signoff/jinreq.toml` adds cells, benches, the project's own rows (switch settling, comparator
-decision time, clock phases) and one rebuilt check.
+why. `signoff/jinreq.limits.toml` and `signoff/dac_array.limits.toml` are exact copies of the
+locked limits; `signoff/jinreq.toml` adds the cells, benches, the project's own rows and one
+planted fault, and `signoff/dac_array.toml` (kind analog) adds the drawn array, its bench and
+its planted layout fault.
 
 ## Layout of the tree
 
-- `netlist/`: one block a file, hand-written SPICE with the reasons for the sizes beside the
-  devices. Leaf cells (listed in signoff): ota1, ota2, bias, comparator, ladder, dac_array
-  (written by `tools/gen_dac_array.py`), dac_switch, bootsw, clkgen. Levels .included by the
+- `netlist/`: one block a file, hand-written SPICE. Leaf cells (listed in signoff): ota1, ota2,
+  bias, comparator, ladder, dac_array, dac_switch, bootsw, clkgen. Levels .included by the
   decks: int1, int2, flash, dac, jinreq (top).
+- `layout/dac_array.py`: the klayout.db script that draws the unit array (`make dac-gds`).
 - `rtl/`: synthesisable SystemVerilog, one module a file: therm2bin, req, dwa, jinreq_logic,
-  and jinreq_cosim (the d_cosim wrapper, one input and one output vector); `rtl/cosim.mk`
-  builds it with ngspice's vlnggen.
-- `benches/`: plain ngspice decks (ota1, ota2, quant, sw, clkgen, startup) and the dc command
-  bench (`benches/dc.py`); `benches/jinreq_tb.inc` is the modulator's bench surroundings.
-- `tests/cases/cosim_smoke.sp`: a small deck that drives the d_cosim library alone.
-- `docs/design-notes.md`: each design failure with its cause and fix; `docs/review.md`: the
-  design review's findings DR-1..DR-10 with the run that shows each.
+  and jinreq_cosim (the d_cosim wrapper); `rtl/cosim.mk` builds it with ngspice's vlnggen.
+- `benches/`: plain ngspice decks (ota1, ota2, quant, comp, sw, clkgen, startup, array), the
+  command benches dc, tone and overload on one shared modulator deck (`benches/modulator.py`),
+  and their measurements (`benches/spectrum.py`, the recovery count in `benches/overload.py`).
+- `sweeps/`: configurations outside CI, for the crossed corners and the long runs.
+- `tests/`: tests of the benches' own measurements; `tests/cases/` the project's test inputs;
+  `tests/faults/` the planted faults.
+- `doc/`: `design-notes.md` (each design failure with its cause and fix),
+  `design_review.rst` (the review table), `crossed-corners.md` (written by `make crossed`),
+  `dac_array.png`.
 
 ## Not built yet
 
 The real-number model (and with it the rows sndr, seg_loss and model_agree), the logic's
-self-checking bench, Icarus reset test and OpenROAD flow (rows logic_* and flow_*), the drawn
-DAC array with its extraction, and the four planted faults. Each stands in `signoff/pending`.
+self-checking bench, Icarus reset test and OpenROAD flow (rows logic_* and flow_*), and the
+planted faults of the model and the logic. Each stands in `signoff/pending`.
