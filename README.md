@@ -95,7 +95,17 @@ Runs outside CI, each with `signoff sim` on this tree (schematic blocks, extract
   signoff/pending.
 - `make overload`: after 32 cycles at 1.2 FS the 32-cycle code means are back within 1 % FS
   of +1/4 FS after 20 cycles at typical and 8 at ss_1v62_m40.
-- `make tone`: see the design notes for its result.
+- `make tone` (-3 dBFS at 3.75 kHz, bin 3 of a 1,024-code Hann-windowed record after 64
+  cycles; SNDR over bins 2 to 16, each harmonic beside the noise floor of the bins around it):
+
+  | corner | SNDR | HD3 (floor) | HD5 (floor) | O1 / O2 peak, differential |
+  |---|---|---|---|---|
+  | tt_1v80_27 | 78.2 dB | -86.7 dBc (-87.3) | -80.4 dBc (-79.6) | 0.235 / 0.649 V |
+  | ss_1v62_m40 | 81.3 dB | -91.5 dBc (-94.2) | -82.3 dBc (-82.1) | 0.228 / 0.650 V |
+
+  Both harmonics now sit at their bins' floors; the first landing gave HD3 -54 dBc and HD5
+  -56 dBc. A 1,024-code record with 15 in-band bins is a coarse SNDR estimate; the model
+  will give the row's figure.
 
 ## Set-up and commands
 

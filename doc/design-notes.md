@@ -204,6 +204,11 @@ the review table) and from the review of the revised plan (R10 to R17).
   gives 8 to 11, so this is the flash's small nominal errors, not a fault; the first landing's
   compressed flash hid it. A 16-cycle code mean then wanders by two codes (1.7 % FS) now and
   then, so the overload bench judges recovery on 32-cycle means (one code is 0.42 % FS).
+- **The tone after the flash repair** (make tone, -3 dBFS at bin 3 of 1,024 codes): SNDR
+  78.2 / 81.3 dB, HD3 -86.7 / -91.5 dBc and HD5 -80.4 / -82.3 dBc at tt / ss_1v62_m40, each
+  harmonic at the floor of its bins (-87.3 / -94.2 and -79.6 / -82.1 dBc). The first landing
+  gave HD3 -54 and HD5 -56 dBc, so the distortion was the compressed flash; no second cause
+  on the input path shows at this floor.
 - **Overload.** 1.2 FS for 32 cycles drives both integrators to the rails (O1 1.62 V and O2
   1.76 V differential at typical); after the input returns to +1/4 FS the 32-cycle code means
   are in range again after 20 cycles at typical and 8 at ss_1v62_m40 (make overload).
