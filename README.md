@@ -48,10 +48,12 @@ DWA pointers; the code and the selects keep following the flash, so the DAC neve
 
 ## Results
 
-All figures below come from one run: `bash .ci/run` (that is `make test`) on a clean clone of
-commit 6a91210 with an empty HOME, on 2026-12-21. Its verdicts were **SIGNOFF PASS** for
-dac_array and **SIGNOFF OPEN** for jinreq (every failure on the pending list); its wall time
-was 2,420 s on 8 cores shared with two long tone runs. The dc and startup runs simulate the
+All figures below come from `bash .ci/run` (that is `make test`) on a clean clone of commit
+8d0ddf7 with an empty HOME, on 2026-12-21; a run of 6a91210 before it, which differs only in
+how .ci/run reads its CPU time, gave every figure the same. Its verdicts were **SIGNOFF PASS**
+for dac_array and **SIGNOFF OPEN** for jinreq (every failure on the pending list); its wall
+time was 2,179 s on 8 cores shared with two long tone runs, and its CPU time 136.2 minutes
+against the 200 that a two-core machine can spend inside CI's 120. The dc and startup runs simulate the
 **extracted** array with every other block as **schematic** (transistors, the kit's
 capacitors and resistors, junction areas and estimated wire loads); the array row is
 extracted; every other row is schematic. The model does not exist yet.
@@ -84,7 +86,7 @@ Printed beside the rows by the same run: the dc runs' code means 0.250694 / 0.24
 at tt / ss / ff. The planted faults were each caught: the bootstrapped switch's pull-down on
 vss (sw_settle) and a fine unit drawn 0.47 % large (array_ratio, which LVS passes).
 
-Bench times in that run (one thread each, eight cores shared): dc 2,201 / 2,213 / 2,390 s at
+Bench times in the run of 6a91210 (one thread each, eight cores shared): dc 2,201 / 2,213 / 2,390 s at
 tt / ss / ff, startup 370-408 s, quant 295-320 s a sample, ota1 and ota2 25-28 s, clkgen 19 s,
 sw 4 s, comp 1 s. The targets of 20 minutes a dc corner and 90 s a quant sample are missed;
 on a quieter machine a quant sample takes 70-130 s.
