@@ -60,8 +60,8 @@ XS6  rpb  p2  vbn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 a
 XS8  rnb  p2  vbn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reset presets
-* Reset ends as the supply reaches 90 %, where an lvt nfet alone barely passes VCM, so the
-* outputs are preset through transmission gates.
+* Near 90 % of the supply an lvt nfet alone barely passes VCM, so the outputs are preset
+* through transmission gates.
 XI3P rstb rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XI3N rstb rst vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPR  cmc  rst  vbn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
