@@ -1,4 +1,4 @@
-comp: comparator decision time at 0.1 ladder step (4 mV) overdrive, latch edge to q
+comp: comparator decision time at 0.1 ladder step (4 mV) overdrive, latch edge to q, and the top plates' reset
 .param tp2=150n tear=3.4n tnov=10n tlat=80n tdec=20n
 .param tp1d={tp2+2*tear+tnov} tcyc={tp2+2*tear+2*tnov+tlat+tdec}
 
@@ -7,10 +7,11 @@ Vcm vcm_s 0 0.8
 Rcm vcm_s vcm 10
 Ccm vcm 0 1n
 
-* signal as OTA2 gives it, through 1 kohm: -4, +4, then -4 mV about the threshold
-Vinp inp_s 0 pwl(0 0.798 {tcyc+5n} 0.798 {tcyc+6n} 0.802 {2*tcyc+5n} 0.802 {2*tcyc+6n} 0.798)
+* signal as OTA2 gives it, through 1 kohm: O2's far end, -0.7 V, then +4 and -4 mV about the
+* threshold; the top plates leave the far cycle 0.3 V from VCM each
+Vinp inp_s 0 pwl(0 0.45 {tcyc+5n} 0.45 {tcyc+6n} 0.802 {2*tcyc+5n} 0.802 {2*tcyc+6n} 0.798)
 Rinp inp_s inp 1k
-Vinn inn_s 0 pwl(0 0.802 {tcyc+5n} 0.802 {tcyc+6n} 0.798 {2*tcyc+5n} 0.798 {2*tcyc+6n} 0.802)
+Vinn inn_s 0 pwl(0 1.15 {tcyc+5n} 1.15 {tcyc+6n} 0.798 {2*tcyc+5n} 0.798 {2*tcyc+6n} 0.802)
 Rinn inn_s inn 1k
 Cw_inp inp 0 20f
 Cw_inn inn 0 20f
@@ -48,13 +49,26 @@ Cw_qb qb 0 2f
 .option reltol=1e-4
 .control
 set num_threads=1
-save v(lat) v(q) v(vdd)
+save v(lat) v(q) v(vdd) v(xc.gl) v(xc.gr)
 let pl = @vlat[pulse]
+let pc = @vp2[pulse]
+let tres = pl[6] + pc[2] - 1n
 let t1 = pl[6] + 5n
 let t2 = 2*pl[6] + 5n
 let tstop = 3*pl[6]
 tran 0.05n $&tstop 0 2n
 let vh = v(vdd)[0]/2
+
+* top plates just before they leave VCM in the cycle after the far one
+let gd = v(xc.gl) - v(xc.gr)
+let gres = 10
+meas tran gres find gd at=$&tres
+if abs(gres) >= 10
+  echo "Error: the top plates were not read"
+  quit 1
+end
+let reset_residual_uv = 1e6*abs(gres)
+echo "reset_residual_uv = $&reset_residual_uv"
 
 * cycle 1 at +4 mV: q rises; cycle 2 at -4 mV: q falls
 let trise = -1

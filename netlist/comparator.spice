@@ -6,8 +6,10 @@ XCL gl bl sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 XCR gr br sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
 * top plates to VCM on the early phase
-XRL gl p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRR gr p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* W=1: with its source at VCM a slow nfet at -40 C and 1.62 V sits at its threshold, and
+* the last decision's level must still be gone by the end of phase 2
+XRL gl p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRR gr p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bottom plates on the signal in phase 2
 XSLN bl p2d inp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
