@@ -5,7 +5,8 @@ Every finding of the reviews held on jinreq, with its failing case, its severity
 or the reason for none, and the test or run that covers it today. DR-1 to DR-10 come from
 the review of the plan before any circuit existed ("Design review of the jinreq plan").
 R1 to R9 come from the review of the first landing, R10 to R17 from the review of the
-revised flash, bootstrapped switch, OTA bias and reset plan that repaired them. Figures are
+revised flash, bootstrapped switch, OTA bias and reset plan that repaired them, and R18
+from the crossed corners. Figures are
 schematic unless marked extracted. "CI" means the row is judged by ``make test`` on every
 landing; the runs named otherwise are recorded in the README's results.
 
@@ -170,7 +171,7 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
        t15 and t1 unequally: 14.9 mV (0.37 step) of threshold shift.
      - blocking
      - Two ladders, so that each tap feeds one comparator input.
-     - quant bench with all 15 comparators on the ladders (CI). Open at the crossing fs_1v62_m40 (0.535 step nominal, signoff/pending).
+     - quant bench with all 15 comparators on the ladders (CI); ``make crossed``.
    * - R11
      - The taps do not settle between p1d and the latch
      - With 1 kohm segments, 10 ns after p1d the systematic error was 0.51 step
@@ -220,3 +221,12 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - The row holds the settled values to vdd; the transient peak is printed; the
        pull-down is lvt W = 4.
      - row boot_stress and boot_peak_ratio (CI).
+   * - R18
+     - The comparator's top plates keep the last decision at a slow nfet, -40 C and 1.62 V
+     - fs_1v62_m40 (``make crossed``): nominal 3 x RMS threshold error 0.535 step; the
+       W=0.42 reset nfet sits below its threshold with its source at VCM, and the top
+       plates were still 5 mV apart at the end of phase 2.
+     - major
+     - Reset nfets W=1.
+     - row comp_reset (CI, the comp bench from O2's far end); ``make crossed``. Today
+       RESIDUAL_TODAY.

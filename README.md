@@ -92,9 +92,9 @@ sw 4 s, comp 1 s. The targets of 20 minutes a dc corner and 90 s a quant sample 
 on a quieter machine a quant sample takes 70-130 s.
 
 Runs outside CI, each with `signoff sim` on this tree (schematic blocks, extracted array):
-- `make crossed` (doc/crossed-corners.md): every row holds at the nine crossed corners but
-  one: the flash's nominal 3 x RMS threshold error is 0.535 step at fs_1v62_m40, listed in
-  signoff/pending.
+- `make crossed` (doc/crossed-corners.md): every row holds at the nine crossed corners. The
+  flash's nominal 3 x RMS threshold error there is 0.073 to 0.175 step; it was 0.535 at
+  fs_1v62_m40 before the comparator's top-plate reset switches were widened (design notes).
 - `make overload`: after 32 cycles at 1.2 FS the 32-cycle code means are back within 1 % FS
   of +1/4 FS after 20 cycles at typical and 8 at ss_1v62_m40.
 - `make tone` (-3 dBFS at 3.75 kHz, bin 3 of a 1,024-code Hann-windowed record after 64

@@ -243,14 +243,22 @@ the review table) and from the review of the revised plan (R10 to R17).
   reltol 1e-4.
 - **ngspice crashes on `alter @m...[delvto]`**, so the sensitivities were taken with series
   gate sources.
-- **The flash misses at the crossing fs_1v62_m40.** `make crossed` gave a nominal 3 x RMS
-  threshold error of 0.535 step there (0.065 to 0.181 at the eight other crossings). The errors
-  are 0.03 to 0.28 step in every comparator, the middle one included, whose two taps sit at
-  the same level, so the level-dependent resistance of the tap switches is not the cause; a
-  run with the latch 120 ns after p1d gave 0.499, so the taps' recovery is not either. Still
-  open: the skewed SR latch loads its two input inverters unequally, and fast nfets with slow
-  pfets at -40 C make that asymmetry largest; the bench's fixed visiting order could also
-  leave a settling history in O2 that differs between the even and the odd comparators.
+- **The flash missed at the crossing fs_1v62_m40: the top plates kept the last decision.**
+  `make crossed` gave a nominal 3 x RMS threshold error of 0.535 step there (0.065 to 0.181
+  at the eight other crossings). Signed, the errors were about +0.17 step for the
+  comparators the search reaches from below and -0.17 for those it reaches from above, plus
+  0.018 step a step of level: a memory of the last cycle. The top plates were still 5 mV
+  apart 1 ns before p2 fell, 145 ns into phase 2: the W=0.42 reset nfet, with its source at
+  VCM (0.8 V, body at 0 V), has a threshold of 0.88 V at that corner against 0.82 V of gate
+  drive, so it settles in weak inversion with a time constant of about 40 ns. Fix: W=1,
+  which gives 0.136 step there (make crossed); a working run with W=2 gave the same within
+  the search's 0.04 step, so what is left is not the reset. The comp bench now starts from
+  O2's far end and holds the top plates' residual at the end of the next phase 2 (row
+  comp_reset): the W=0.42 switch left 3.9 mV at ss_1v62_m40 and 123 mV at fs_1v62_m40, and
+  its decisions at 4 mV then went wrong; W=1 leaves at most 1.6 uV at the nine crossings
+  (make crossed) and 0.7 uV at the locked corners. The earlier suspects (the skewed SR
+  latch, the taps' recovery, the search order) are cleared: the comparator's own decision
+  sat within 1 mV of zero at its gates.
 - **The quant bench's search.** One transient with OTA2 in its int2 network held in phase 1
   (its CMFB node held through 1e6 H as in the OTA benches, the summing nodes by a slow loop
   so that a sample's OTA offset cannot rail it); after each decision int2's inputs step to
