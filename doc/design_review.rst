@@ -80,7 +80,7 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - major
      - Datasheet states the range against frequency; overload and recovery shown.
      - ``make overload`` (transistors, typical and ss_1v62_m40). The model's sweep of the
-       stable range comes with the model. Today back in range 20 cycles after the overload at typical, 8 at ss_1v62_m40.
+       stable range comes with the model. Today back in range 14 cycles after the overload at typical, 16 at ss_1v62_m40.
    * - DR-9
      - Budget left out 1/f noise
      - OTA1's flicker noise, raised 2.5 times to the input, was about 69 uV in band.

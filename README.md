@@ -96,7 +96,7 @@ Runs outside CI, each with `signoff sim` on this tree (schematic blocks, extract
   flash's nominal 3 x RMS threshold error there is 0.073 to 0.175 step; it was 0.535 at
   fs_1v62_m40 before the comparator's top-plate reset switches were widened (design notes).
 - `make overload`: after 32 cycles at 1.2 FS the 32-cycle code means are back within 1 % FS
-  of +1/4 FS after 20 cycles at typical and 8 at ss_1v62_m40.
+  of +1/4 FS after 14 cycles at typical and 16 at ss_1v62_m40.
 - `make tone` (-3 dBFS at 3.75 kHz, bin 3 of a 1,024-code Hann-windowed record after 64
   cycles; SNDR over bins 2 to 16, each harmonic beside the noise floor of the bins around it):
 

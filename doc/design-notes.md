@@ -209,9 +209,18 @@ the review table) and from the review of the revised plan (R10 to R17).
   harmonic at the floor of its bins (-87.3 / -94.2 and -79.6 / -82.1 dBc). The first landing
   gave HD3 -54 and HD5 -56 dBc, so the distortion was the compressed flash; no second cause
   on the input path shows at this floor.
+- **Looser XSPICE time-step control was retried and rejected.** XSPICE forces trtol to 1;
+  with `set xtrtol=7` in the dc deck the codes of the 256-cycle run departed from trtol 1's
+  from the second cycle at typical and the third at ss_1v62_m40 (226 and 221 of 256 codes
+  differ) and the mean error at typical rose to 0.35 % FS, in about 30 against 60 minutes
+  with the cores shared. After the comparator's reset repair, `set xtrtol=3` at typical
+  departed from the fourth cycle (224 of 256) with codes 6 to 13 against 8 to 11, in 29
+  against 52 minutes. The dc deck keeps trtol 1 (working runs of the dc bench, eight runs
+  sharing the cores).
 - **Overload.** 1.2 FS for 32 cycles drives both integrators to the rails (O1 1.62 V and O2
   1.76 V differential at typical); after the input returns to +1/4 FS the 32-cycle code means
-  are in range again after 20 cycles at typical and 8 at ss_1v62_m40 (make overload).
+  are in range again after 14 cycles at typical and 16 at ss_1v62_m40 (make overload, after
+  the comparator's reset repair; 20 and 8 before it).
 
 ### Flash quantizer (comparator, ladder, flash, clkgen; benches quant, comp, clkgen)
 
