@@ -229,4 +229,4 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - major
      - Reset nfets W=1.
      - row comp_reset (CI, the comp bench from O2's far end); ``make crossed``. Today
-       RESIDUAL_TODAY.
+       0.71 uV at worst (ff_1v98_85), 1.6 uV at the crossings.
