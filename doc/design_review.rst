@@ -105,7 +105,7 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - dc bench prints loop_mv_per_code from its own waveforms (CI); ``make tone`` at
        typical and ss_1v62_m40. Today 77.7 / 82.7 / 77.4 mV a code at tt / ss / ff against 80;
        the tone gives HD3 -86.7 / -91.5 dBc and HD5 -80.4 / -82.3 dBc at tt / ss, each at its
-       bin's floor.
+       bin's floor (tree of 8d0ddf7, before R18's repair; not run since).
    * - R2
      - The quant bench cannot see R1
      - Each comparator had its own 1 kohm / 0.25 pF source; on one shared node the same

@@ -105,9 +105,13 @@ Runs outside CI, each with `signoff sim` on this tree (schematic blocks, extract
   | tt_1v80_27 | 78.2 dB | -86.7 dBc (-87.3) | -80.4 dBc (-79.6) | 0.235 / 0.649 V |
   | ss_1v62_m40 | 81.3 dB | -91.5 dBc (-94.2) | -82.3 dBc (-82.1) | 0.228 / 0.650 V |
 
-  Both harmonics now sit at their bins' floors; the first landing gave HD3 -54 dBc and HD5
+  Both harmonics sit at their bins' floors; the first landing gave HD3 -54 dBc and HD5
   -56 dBc. A 1,024-code record with 15 in-band bins is a coarse SNDR estimate; the model
-  will give the row's figure.
+  will give the row's figure. These runs were made on the tree of 8d0ddf7, before the
+  comparator's top-plate reset switches were widened, and not made again: a second pair,
+  started after the repair, was stopped unfinished after about two hours a corner; its
+  1,088 cycles would take about four hours on this machine today, where the dc bench's 256
+  take about one.
 
 ## Set-up and commands
 

@@ -208,7 +208,8 @@ the review table) and from the review of the revised plan (R10 to R17).
   78.2 / 81.3 dB, HD3 -86.7 / -91.5 dBc and HD5 -80.4 / -82.3 dBc at tt / ss_1v62_m40, each
   harmonic at the floor of its bins (-87.3 / -94.2 and -79.6 / -82.1 dBc). The first landing
   gave HD3 -54 and HD5 -56 dBc, so the distortion was the compressed flash; no second cause
-  on the input path shows at this floor.
+  on the input path shows at this floor. (Tree of 8d0ddf7, before the comparator's
+  top-plate reset repair below; not run since.)
 - **Looser XSPICE time-step control was retried and rejected.** XSPICE forces trtol to 1;
   with `set xtrtol=7` in the dc deck the codes of the 256-cycle run departed from trtol 1's
   from the second cycle at typical and the third at ss_1v62_m40 (226 and 221 of 256 codes
