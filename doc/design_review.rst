@@ -93,7 +93,12 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - major
      - Fast comparator clock with short passes; relaxed transient tolerances in the dc
        bench; CPU time printed by CI.
-     - CI prints its wall time and the CPU time of its simulations (at most 200 minutes). Today 2,179 s and 136 minutes; the dc bench takes 37 to 40 minutes a corner in CI against 20, and a quant sample 70 to 130 s on a quiet machine against 90: both still missed.
+     - CI prints its wall time and the CPU time of its simulations (at most 200 minutes).
+       Today 3,592 s and 244.8 minutes, over the 200: the dc bench took 56 to 59 minutes a
+       corner (37 to 40 in the CI run of 8d0ddf7 earlier the same day, 136 minutes of CPU in
+       all; the startup bench slowed alike with either comparator) and a quant sample 272 to
+       480 s against 90. xtrtol 3 and 7 were retried and rejected (design notes). All still
+       missed.
    * - R1
      - Kickback compresses the flash inside the loop (with R1b, the tone shows it)
      - dc deck, 16 cycles: O2 of +600 / +832 / -661 / -854 mV gave codes 10 / 13 / 5 / 3

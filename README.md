@@ -49,24 +49,26 @@ DWA pointers; the code and the selects keep following the flash, so the DAC neve
 ## Results
 
 All figures below come from `bash .ci/run` (that is `make test`) on a clean clone of commit
-8d0ddf7 with an empty HOME, on 2026-12-21; a run of 6a91210 before it, which differs only in
-how .ci/run reads its CPU time, gave every figure the same. Its verdicts were **SIGNOFF PASS**
-for dac_array and **SIGNOFF OPEN** for jinreq (every failure on the pending list); its wall
-time was 2,179 s on 8 cores shared with two long tone runs, and its CPU time 136.2 minutes
-against the 200 that a two-core machine can spend inside CI's 120. The dc and startup runs simulate the
+6f8f9c9 with a read-only copy of shared/ beside it and an empty HOME, on 2026-12-21. Its
+verdicts were **SIGNOFF PASS** for dac_array and **SIGNOFF OPEN** for jinreq (every failure
+on the pending list). Its wall time was 3,592 s on 8 cores, two of them running two long
+tone runs for the first 40 minutes. Its CPU time was 244.8 minutes, over the 200 that a
+two-core machine can spend inside CI's 120: the dc bench alone took 56 to 59 minutes a
+corner on this machine, where the CI run of 8d0ddf7 earlier the same day took 37 to 40
+minutes (136.2 minutes of CPU in all). The dc and startup runs simulate the
 **extracted** array with every other block as **schematic** (transistors, the kit's
 capacitors and resistors, junction areas and estimated wire loads); the array row is
 extracted; every other row is schematic. The model does not exist yet.
 
 | row | figure | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | source |
 |---|---|---|---|---|---|---|
-| dc_mean_typ | dc.mean_err_pct | <= 0.5 %FS | **0.069** | | | whole modulator, extracted array |
-| dc_mean | dc.mean_err_pct | <= 0.5 %FS | 0.069 | 0.069 | 0.000 | whole modulator, extracted array |
+| dc_mean_typ | dc.mean_err_pct | <= 0.5 %FS | **0.000** | | | whole modulator, extracted array |
+| dc_mean | dc.mean_err_pct | <= 0.5 %FS | 0.000 | 0.069 | 0.069 | whole modulator, extracted array |
 | power | dc.power_mw | <= 0.8 mW at typical | **0.610** | (0.518) | (0.730) | whole modulator; ss and ff printed, not judged |
 | ota1_gain | ota1.dc_gain_db | >= 60 dB | 68.51 | 67.22 | 68.89 | schematic |
 | ota1_pm | ota1.pm_worst_deg | >= 55 deg | 70.8 | 68.2 | 71.9 | schematic |
 | ota2_pm | ota2.pm_worst_deg | >= 55 deg | 69.0 | 65.5 | 71.2 | schematic |
-| quant_thr | quant.thr_3rms_steps, mean of 10 samples | <= 0.4 step | **0.219** | | | schematic, fixed-seed mismatch |
+| quant_thr | quant.thr_3rms_steps, mean of 10 samples | <= 0.4 step | **0.218** | | | schematic, fixed-seed mismatch |
 | startup | startup.settle_us | <= 20 us | 13.80 | 16.15 | 16.15 | whole modulator, extracted array |
 | array_ratio | array.ratio_err_pct | <= 0.25 % | 0.0031 | 0.0027 | 0.0036 | extracted (signoff/dac_array.toml) |
 | sndr, seg_loss, model_agree | model.*, dc.agree_pct | 74 dB, 2 dB, 0.25 %FS | not built | | | model, pending |
@@ -76,20 +78,21 @@ extracted; every other row is schematic. The model does not exist yet.
 | ota1_sat, ota2_sat (project) | ota*.sat_worst_mv | >= 50 mV | 70.7 / 68.6 | 58.5 / 56.7 | 79.0 / 74.5 | schematic |
 | ota2_gain_hi / _lo (project) | ota2.gain_hi_db, gain_lo_db | >= 50 dB | 60.94 / 60.94 | 61.88 / 61.88 | 56.48 / 56.45 | schematic |
 | o2_settle (project) | ota2.o2_settle_uv | <= 80 uV | 20.7 | 7.1 | 52.5 | schematic |
-| comp_decision (project) | comp.tdec_ns | <= 20 ns | 2.00 | 3.37 | 1.54 | schematic |
+| comp_decision (project) | comp.tdec_ns | <= 20 ns | 2.14 | 3.64 | 1.64 | schematic |
+| comp_reset (project) | comp.reset_residual_uv | <= 40 uV | 0.024 | 0.003 | 0.71 | schematic |
 | clk_nonoverlap_12 / _21 (project) | clkgen.nonoverlap_*_ns | 5-15 ns | 9.76 / 9.78 | 12.29 / 12.28 | 7.87 / 7.87 | schematic |
 | clk_early_1 / _2 (project) | clkgen.early_*_ns | 2-5 ns | 3.49 / 3.51 | 4.45 / 4.46 | 2.81 / 2.80 | schematic |
 | clk_sel_margin (project) | clkgen.sel_margin_ns | >= 50 ns | 159.4 | 111.6 | 186.7 | schematic |
 
-Printed beside the rows by the same run: the dc runs' code means 0.250694 / 0.249306 /
-0.250000 and O2 per code at the loop's own decisions 77.66 / 82.69 / 77.40 mV (designed 80)
+Printed beside the rows by the same run: the dc runs' code means 0.250000 / 0.250694 /
+0.250694 and O2 per code at the loop's own decisions 75.04 / 73.13 / 76.54 mV (designed 80)
 at tt / ss / ff. The planted faults were each caught: the bootstrapped switch's pull-down on
 vss (sw_settle) and a fine unit drawn 0.47 % large (array_ratio, which LVS passes).
 
-Bench times in the run of 6a91210 (one thread each, eight cores shared): dc 2,201 / 2,213 / 2,390 s at
-tt / ss / ff, startup 370-408 s, quant 295-320 s a sample, ota1 and ota2 25-28 s, clkgen 19 s,
-sw 4 s, comp 1 s. The targets of 20 minutes a dc corner and 90 s a quant sample are missed;
-on a quieter machine a quant sample takes 70-130 s.
+Bench times in that run (one thread each, eight cores shared): dc 3,359 / 3,356 / 3,544 s
+at tt / ss / ff, startup 647-673 s, quant 272-480 s a sample, ota1 and ota2 24-57 s,
+clkgen 47-50 s, sw 8-10 s, comp 1-2 s. The targets of 20 minutes a dc corner and 90 s a
+quant sample are missed; on a quieter machine a quant sample takes 70-130 s.
 
 Runs outside CI, each with `signoff sim` on this tree (schematic blocks, extracted array):
 - `make crossed` (doc/crossed-corners.md): every row holds at the nine crossed corners. The

@@ -35,7 +35,10 @@ these runs were made while designing and are not kept. Figures said to come from
 - **The first whole `signoff run` timed the dc bench out** at its 25-minute allowance: with
   every bench of the run sharing the eight cores, each corner's 256 cycles took over 30
   minutes. Fix for now: the dc bench may take 60 minutes; the run itself is over the
-  architecture's 20 minutes a corner and stays listed (DR-10 in the review table).
+  architecture's 20 minutes a corner and stays listed (DR-10 in the review table). A later
+  CI run on the same kind of machine timed out at ff after 60 minutes, where an earlier one
+  had taken 37 to 40 (the startup bench, the same modulator, slowed alike with the old and
+  the new comparator); the allowance is now 90 minutes, and the next run took 56 to 59.
 - **The startup bench's 90 % point was never found**: `{0.9*vdd}` inside `.control` is not a
   parameter expression there. Fix: the 90 % level is taken from the supply's final value.
 - **Power-up leaves both OTAs' outputs at the rail for about ten cycles** (startup bench,
