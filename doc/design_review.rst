@@ -66,7 +66,7 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - OTA inputs at VCMI = 0.35 V on lvt PMOS pairs; comparator gates reset to VCM behind
        sampling capacitors.
      - OTA benches print saturation margins (rows ota1_sat, ota2_sat); comp bench's
-       decision time (row comp_decision), CI, every corner. Today 58.5 and 56.7 mV, 3.37 ns at worst.
+       decision time (row comp_decision), CI, every corner. Today 58.5 and 56.7 mV, 3.64 ns at worst.
    * - DR-7
      - No operating point with the CMFB in hold
      - In hold the CMFB node sees only capacitors, so at DC the output common mode runs to
@@ -108,7 +108,7 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - Each comparator samples O2 on its own capacitors in phase 2 and subtracts the
        reference on them in phase 1, so O2 is disconnected when the latch fires.
      - dc bench prints loop_mv_per_code from its own waveforms (CI); ``make tone`` at
-       typical and ss_1v62_m40. Today 77.7 / 82.7 / 77.4 mV a code at tt / ss / ff against 80;
+       typical and ss_1v62_m40. Today 75.0 / 73.1 / 76.5 mV a code at tt / ss / ff against 80;
        the tone gives HD3 -86.7 / -91.5 dBc and HD5 -80.4 / -82.3 dBc at tt / ss, each at its
        bin's floor (tree of 8d0ddf7, before R18's repair; not run since).
    * - R2
@@ -125,7 +125,7 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - blocking
      - Two-input StrongARM whose gates both sit at VCM at the threshold (change of
        topology), budget from the kit's own draws.
-     - quant_thr, third attempt (CI). Today 0.219 step, met.
+     - quant_thr, third attempt (CI). Today 0.218 step, met.
    * - R4
      - Reset drives the DAC to -23 units
      - All selects 0 in reset: I1 reaches +1.37 V and O2 the rail after one dump.
