@@ -1,4 +1,4 @@
-comp: comparator decision time at 0.1 ladder step (4 mV) overdrive, latch edge to q, and the top plates' reset
+comp: comparator decision time at 0.1 ladder step (4 mV) overdrive, and the top plates' reset
 .param tp2=150n tear=3.4n tnov=10n tlat=80n tdec=20n
 .param tp1d={tp2+2*tear+tnov} tcyc={tp2+2*tear+2*tnov+tlat+tdec}
 

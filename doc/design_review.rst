@@ -37,7 +37,7 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
        a full step off.
      - blocking
      - Ladders of 20 equal segments of Vr/20; comparator k on taps k and 16 - k.
-     - quant bench prints every threshold against its ideal (CI). Today at most 0.05 step nominal at typical.
+     - quant bench prints every threshold against its ideal (CI). Today at most 0.05 step nominal at typical (signoff sim quant --samples 0 on f87fbea).
    * - DR-3
      - "Ladder step" has two readings, a factor 2 apart
      - A 26 mV 3-sigma error passes one reading and fails the other.

@@ -94,7 +94,8 @@ at tt / ss / ff, startup 647-673 s, quant 272-480 s a sample, ota1 and ota2 24-5
 clkgen 47-50 s, sw 8-10 s, comp 1-2 s. The targets of 20 minutes a dc corner and 90 s a
 quant sample are missed; on a quieter machine a quant sample takes 70-130 s.
 
-Runs outside CI, each with `signoff sim` on this tree (schematic blocks, extracted array):
+Runs outside CI, each with `signoff sim` (schematic blocks, extracted array); `make crossed`
+and `make overload` ran on the tree of 634bed2, the comparator of today's tree:
 - `make crossed` (doc/crossed-corners.md): every row holds at the nine crossed corners. The
   flash's nominal 3 x RMS threshold error there is 0.073 to 0.175 step; it was 0.535 at
   fs_1v62_m40 before the comparator's top-plate reset switches were widened (design notes).
