@@ -7,7 +7,7 @@
 #   make dac-gds   draws the unit capacitor array: build/gds/dac_array.gds
 #   make extract   the dc bench at typical with the extracted array
 #   make crossed   each block's shortest bench at the crossed corners: doc/crossed-corners.md
-#   make -j2 tone  a -3 dBFS tone on transistors at tt and ss_1v62_m40, about two hours
+#   make -j2 tone  a -3 dBFS tone on transistors at tt and ss_1v62_m40, about five hours
 #   make -j2 overload   1.2 FS for 32 cycles, then the cycles until the codes follow again
 #   make bench B=ota1 CORNER=ss_1v62_m40    one bench at one corner, while working
 SHELL    := bash

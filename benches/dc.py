@@ -3,7 +3,8 @@
 
 Prints mean_err_pct (|mean of (2Y - 15)/15 over the last 192 codes - 1/4| in % FS), power_mw
 (mean of |V I| of every supply and reference source over those cycles), the code mean, and
-O2 per code at the loop's own decisions. Exits non-zero when the simulation fails.
+O2 per code at the loop's own decisions, and the worst decision: how far O2 lay outside the
+window of the code it gave. Exits non-zero when the simulation fails.
 """
 import os
 import sys
@@ -15,6 +16,7 @@ import modulator as mod
 
 CYCLES, KEPT = 256, 192          # the row's run; `--cycles N` shortens a working run only
 XIN = 0.25
+STEP = 0.08                      # O2 per code, differential
 SOURCES = {"vvdd": "vdd", "vrefp": "vrefp_s", "vrefn": "vrefn_s", "vcm": "vcm_s", "vcmi": "vcmi_s"}
 
 
@@ -43,6 +45,24 @@ def loop_threshold(o2, codes):
     return best
 
 
+def code_error(o2, codes):
+    """The worst decision, in steps: the largest distance of O2 outside its code's window.
+
+    Code k stands for O2 from (k - 8) x 80 mV to (k - 7) x 80 mV; codes 0 and 15 are open at
+    their far ends. A flash that follows O2 gives its threshold error here, at most.
+    """
+    o2 = np.asarray(o2, dtype=float)
+    codes = np.asarray(codes, dtype=int)
+    if o2.shape != codes.shape or o2.size == 0 or not np.all(np.isfinite(o2)):
+        raise ValueError("O2 and the codes must be finite and of equal length")
+    if np.any((codes < 0) | (codes > 15)):
+        raise ValueError("a code outside 0..15")
+    x = o2 / STEP + 8
+    below = np.where(codes > 0, codes - x, 0.0)
+    above = np.where(codes < 15, x - (codes + 1), 0.0)
+    return float(np.max(np.maximum(0.0, np.maximum(below, above))))
+
+
 def main():
     global CYCLES, KEPT
     if "--cycles" in sys.argv:
@@ -61,8 +81,8 @@ Vinn vinn_s 0 {{vcm_v - xin*{mod.FS / 2}}}"""
                         + [f"wrdata {folder}/y.txt v(y0) v(y1) v(y2) v(y3)",
                            f"wrdata {folder}/o2.txt v(xdut.o2p)-v(xdut.o2n)"])
     try:
-        log = mod.run(folder, "dc", mod.deck(f"dc bench: jinreq at +1/4 FS DC, {CYCLES} cycles",
-                                             inputs, CYCLES, saves, control))
+        log = mod.run_loop(folder, "dc", f"dc bench: jinreq at +1/4 FS DC, {CYCLES} cycles",
+                           inputs, CYCLES, saves, control)
     except RuntimeError as failure:
         print(f"Error: the transistor run failed: {failure}")
         return 1
@@ -90,6 +110,7 @@ Vinn vinn_s 0 {{vcm_v - xin*{mod.FS / 2}}}"""
     print(f"loop_boundary = {boundary}")
     print(f"loop_mv_per_code = {per_code * 1e3:.2f}")
     print(f"loop_overlap_mv = {overlap * 1e3:.2f}")
+    print(f"loop_code_err_step = {code_error(o2[CYCLES - KEPT:], codes):.3f}")
     hist = np.bincount(codes, minlength=16)
     print("codes: " + " ".join(f"{k}:{n}" for k, n in enumerate(hist) if n))
     return 0

@@ -18,14 +18,16 @@ def inline(path):
     return re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), Path(path).read_text())
 
 
-def deck(title, inputs, cycles, saves, control):
+def deck(title, inputs, cycles, saves, control, edge=None, tmax=20e-9):
     """The modulator in its bench surroundings, run for a number of clock cycles.
 
     inputs: the sources Vinp (node vinp_s) and Vinn (node vinn_s) and the .param lines they
     use, trst (the reset release) among them. saves: the vectors to keep. control: the
-    .control lines after the transient.
+    .control lines after the transient. edge: the latch edge after CLK's rise, for the
+    breakpoints about it (latch_edge).
     """
     levels = "".join(inline(ROOT / "netlist" / f"{level}.spice") + "\n" for level in LEVELS)
+    aid = breakpoints(edge) if edge is not None else ""
     return f"""* {title}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -37,16 +39,52 @@ Vvdd vdd 0 {{vdd}}
 .ic v(xdut.o1p)=0.8 v(xdut.o1n)=0.8 v(xdut.o2p)=0.8 v(xdut.o2n)=0.8
 .ic v(xdut.xi1.sump)=0.35 v(xdut.xi1.sumn)=0.35 v(xdut.xi2.s2p)=0.35 v(xdut.xi2.s2n)=0.35
 .ic v(xdut.xi1.xota.cmc)=0.65 v(xdut.xi2.xota.cmc)=0.65
-* KLU (no .noise here), reltol 2e-3 and chgtol 1e-13: checked against default tolerances
+{aid}* KLU (no .noise here), reltol 2e-3 and chgtol 1e-13, checked against tighter tolerances
 .options klu reltol=2e-3 chgtol=1e-13
 .control
 set num_threads=1
 save {saves}
-tran 2n {T0 + cycles * T} 0 20n
+tran {min(2e-9, tmax)} {T0 + cycles * T} 0 {tmax}
 {control}
 .endc
 .end
 """
+
+
+def breakpoints(edge):
+    """Sources that load nothing and put sixteen breakpoints about every latch edge, from 4 ns
+    before it to 4.2 ns after, so that the time step resolves each decision's regeneration.
+    They start early because a long step before them moves clkgen's edge by a nanosecond."""
+    e = T0 + edge
+    return f"""* time-step aid, loading nothing: breakpoints about every latch edge
+Vbk1 bk1 0 pulse(0 1 {e - 4.0e-9} 0.8n 0.8n 0.8n {T})
+Vbk2 bk2 0 pulse(0 1 {e - 1.0e-9} 0.4n 0.4n 0.4n {T})
+Vbk3 bk3 0 pulse(0 1 {e + 0.6e-9} 0.4n 0.4n 0.4n {T})
+Vbk4 bk4 0 pulse(0 1 {e + 2.4e-9} 0.6n 0.6n 0.6n {T})
+"""
+
+
+def latch_edge(folder, inputs):
+    """The latch edge after CLK's rise at this corner, from the first half cycle at 0.2 ns steps.
+
+    The edge comes from clkgen's delay and is the same every cycle to 0.25 ns.
+    """
+    control = "let half = v(vdd)[0]/2\nmeas tran tl when v(xdut.latch)=$&half rise=1"
+    log = run(folder, "latch", deck("latch timing: jinreq, half a cycle", inputs, 0.5, "v(vdd) v(xdut.latch)",
+                                    control, tmax=0.2e-9))
+    found = [line.split("=")[1] for line in log.splitlines() if line.strip().lower().startswith("tl ")]
+    if not found:
+        raise RuntimeError("no latch edge in the timing run")
+    edge = float(found[0].split()[0]) - T0
+    if not 0 < edge < T / 2:
+        raise RuntimeError(f"latch edge {edge:.3g} s after CLK's rise is outside phase 1")
+    return edge
+
+
+def run_loop(folder, name, title, inputs, cycles, saves, control):
+    """The latch timing run, then the modulator's run with breakpoints about each latch edge."""
+    edge = latch_edge(folder, inputs)
+    return run(folder, name, deck(title, inputs, cycles, saves, control, edge=edge))
 
 
 def run(folder, name, text):

@@ -47,8 +47,8 @@ Vinn vinn_s 0 pwl({pwl(-1)})"""
                          f"wrdata {folder}/o1.txt v(xdut.o1p)-v(xdut.o1n)",
                          f"wrdata {folder}/o2.txt v(xdut.o2p)-v(xdut.o2n)"])
     try:
-        mod.run(folder, "overload", mod.deck(f"overload bench: jinreq, {OVERLOAD} FS for {OVER} cycles",
-                                             inputs, cycles, saves, control))
+        mod.run_loop(folder, "overload", f"overload bench: jinreq, {OVERLOAD} FS for {OVER} cycles",
+                     inputs, cycles, saves, control)
     except RuntimeError as failure:
         print(f"Error: the transistor run failed: {failure}")
         return 1

@@ -29,8 +29,8 @@ Vinn vinn_s 0 sin({{vcm_v}} {-peak} {frequency})"""
     control = "\n".join([f"wrdata {folder}/y.txt v(y0) v(y1) v(y2) v(y3)"]
                         + [f"wrdata {folder}/{name}.txt v({p})-v({n})" for name, (p, n) in NODES.items()])
     try:
-        mod.run(folder, "tone", mod.deck(f"tone bench: jinreq, {AMPLITUDE_DBFS} dBFS at bin {TONE_BIN} of "
-                                         f"{RECORD}, {cycles} cycles", inputs, cycles, saves, control))
+        mod.run_loop(folder, "tone", f"tone bench: jinreq, {AMPLITUDE_DBFS} dBFS at bin {TONE_BIN} of "
+                     f"{RECORD}, {cycles} cycles", inputs, cycles, saves, control)
     except RuntimeError as failure:
         print(f"Error: the transistor run failed: {failure}")
         return 1
