@@ -5,8 +5,8 @@ Every finding of the reviews held on jinreq, with its failing case, its severity
 or the reason for none, and the test or run that covers it today. DR-1 to DR-10 come from
 the review of the plan before any circuit existed ("Design review of the jinreq plan").
 R1 to R9 come from the review of the first landing, R10 to R17 from the review of the
-revised flash, bootstrapped switch, OTA bias and reset plan that repaired them, and R18
-from the crossed corners. Figures are
+revised flash, bootstrapped switch, OTA bias and reset plan that repaired them, R18
+from the crossed corners, and R19 from reading the dc run's waveforms. Figures are
 schematic unless marked extracted. "CI" means the row is judged by ``make test`` on every
 landing; the runs named otherwise are recorded in the README's results.
 
@@ -94,11 +94,12 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - Fast comparator clock with short passes; relaxed transient tolerances in the dc
        bench; CPU time printed by CI.
      - CI prints its wall time and the CPU time of its simulations (at most 200 minutes).
-       Today 3,592 s and 244.8 minutes, over the 200: the dc bench took 56 to 59 minutes a
-       corner (37 to 40 in the CI run of 8d0ddf7 earlier the same day, 136 minutes of CPU in
-       all; the startup bench slowed alike with either comparator) and a quant sample 272 to
-       480 s against 90. xtrtol 3 and 7 were retried and rejected (design notes). All still
-       missed.
+       Today (CI run of 03de2d4) 4,167 s and 296.8 minutes, over the 200, with long runs
+       sharing the cores: the dc bench took 65 to 69 minutes a corner (37 to 40 in the CI
+       run of 8d0ddf7, before R19's repair) and a quant sample 207 to 413 s against 90.
+       xtrtol 3 and 7 were rejected on the deck before R19's repair; xtrtol 3 with R19's
+       breakpoints gave the tight run's codes at typical over 64 cycles (design notes). All
+       still missed.
    * - R1
      - Kickback compresses the flash inside the loop (with R1b, the tone shows it)
      - dc deck, 16 cycles: O2 of +600 / +832 / -661 / -854 mV gave codes 10 / 13 / 5 / 3
@@ -108,9 +109,10 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - Each comparator samples O2 on its own capacitors in phase 2 and subtracts the
        reference on them in phase 1, so O2 is disconnected when the latch fires.
      - dc bench prints loop_mv_per_code from its own waveforms (CI); ``make tone`` at
-       typical and ss_1v62_m40. Today 75.0 / 73.1 / 76.5 mV a code at tt / ss / ff against 80;
-       the tone gives HD3 -86.7 / -91.5 dBc and HD5 -80.4 / -82.3 dBc at tt / ss, each at its
-       bin's floor (tree of 8d0ddf7, before R18's repair; not run since).
+       typical and ss_1v62_m40. Today 80.0 / 80.3 / 80.9 mV a code at tt / ss / ff against 80
+       (CI run of 03de2d4); the tone gave HD3 -86.7 / -91.5 dBc and HD5 -80.4 / -82.3 dBc at
+       tt / ss, each at its bin's floor (tree of 8d0ddf7, before R18's and R19's repairs;
+       not made again to its end).
    * - R2
      - The quant bench cannot see R1
      - Each comparator had its own 1 kohm / 0.25 pF source; on one shared node the same
@@ -157,7 +159,7 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - major
      - Full analog reset (outputs to VCM, CMFB nodes to vbn, summing nodes to VCMI) and a
        power-on reset held 3 us past the supply's 90 % point.
-     - startup bench judges the common modes and a 16-cycle code mean (row startup, CI). Today 13.8 / 16.1 / 16.1 us.
+     - startup bench judges the common modes and a 16-cycle code mean (row startup, CI). Today 13.8 us at each corner (CI run of 03de2d4; 16.1 at ss and ff before R19).
    * - R8
      - Generated views where the field writes by hand
      - dac_array.spice and the 764-line quant deck came from Python writers.
@@ -235,3 +237,18 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - Reset nfets W=1.
      - row comp_reset (CI, the comp bench from O2's far end); ``make crossed``. Today
        0.71 uV at worst (ff_1v98_85), 1.6 uV at the crossings.
+   * - R19
+     - The flash's decisions in the modulator deck were numerical
+     - dc run at typical in the CI run of 6f8f9c9: 52 of 256 codes outside their code's
+       window, up to 1.2 steps (176 mV gave code 8); 0.81 step at ss_1v62_m40. One step of 3
+       to 5 ns crossed the latch edge and the regeneration, and the trapezoidal rule rang
+       through it; comparator 9 decided both ways on the same -19 mV. O2 per code read one
+       boundary and missed it.
+     - major
+     - The command benches find the latch edge in a half-cycle timing run and put
+       breakpoints from 4 ns before it to 4.2 ns after it into every cycle, by sources that
+       load nothing.
+     - row loop_code_err (CI, every corner): the dc bench's worst decision, the distance of
+       O2 outside its code's window. Today 0.001 / 0.008 / 0.011 step at tt / ss / ff (CI
+       run of 03de2d4); working runs of 64 cycles gave the codes of a run at tight
+       tolerances.

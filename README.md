@@ -49,13 +49,14 @@ DWA pointers; the code and the selects keep following the flash, so the DAC neve
 ## Results
 
 All figures below come from `bash .ci/run` (that is `make test`) on a clean clone of commit
-6f8f9c9 with a read-only copy of shared/ beside it and an empty HOME, on 2026-12-21. Its
+03de2d4 with a read-only copy of shared/ beside it and an empty HOME, on 2026-12-21. Its
 verdicts were **SIGNOFF PASS** for dac_array and **SIGNOFF OPEN** for jinreq (every failure
-on the pending list). Its wall time was 3,592 s on 8 cores, two of them running two long
-tone runs for the first 40 minutes. Its CPU time was 244.8 minutes, over the 200 that a
-two-core machine can spend inside CI's 120: the dc bench alone took 56 to 59 minutes a
-corner on this machine, where the CI run of 8d0ddf7 earlier the same day took 37 to 40
-minutes (136.2 minutes of CPU in all). The dc and startup runs simulate the
+on the pending list). Its wall time was 4,167 s on 8 cores, while two long tone runs and,
+for its last half hour, two working runs of 64 cycles shared them. Its CPU time was 296.8
+minutes, over the 200 that a two-core machine can spend inside CI's 120: the dc bench alone
+took 65 to 69 minutes a corner. This is the first CI run whose transistor runs of the whole
+modulator resolve every decision (design notes, "The flash's decisions in the modulator deck
+were numerical"); the runs before it carry partly numerical decisions. The dc and startup runs simulate the
 **extracted** array with every other block as **schematic** (transistors, the kit's
 capacitors and resistors, junction areas and estimated wire loads); the array row is
 extracted; every other row is schematic. The model does not exist yet.
@@ -64,12 +65,12 @@ extracted; every other row is schematic. The model does not exist yet.
 |---|---|---|---|---|---|---|
 | dc_mean_typ | dc.mean_err_pct | <= 0.5 %FS | **0.000** | | | whole modulator, extracted array |
 | dc_mean | dc.mean_err_pct | <= 0.5 %FS | 0.000 | 0.069 | 0.069 | whole modulator, extracted array |
-| power | dc.power_mw | <= 0.8 mW at typical | **0.610** | (0.518) | (0.730) | whole modulator; ss and ff printed, not judged |
+| power | dc.power_mw | <= 0.8 mW at typical | **0.609** | (0.518) | (0.729) | whole modulator; ss and ff printed, not judged |
 | ota1_gain | ota1.dc_gain_db | >= 60 dB | 68.51 | 67.22 | 68.89 | schematic |
 | ota1_pm | ota1.pm_worst_deg | >= 55 deg | 70.8 | 68.2 | 71.9 | schematic |
 | ota2_pm | ota2.pm_worst_deg | >= 55 deg | 69.0 | 65.5 | 71.2 | schematic |
 | quant_thr | quant.thr_3rms_steps, mean of 10 samples | <= 0.4 step | **0.218** | | | schematic, fixed-seed mismatch |
-| startup | startup.settle_us | <= 20 us | 13.80 | 16.15 | 16.15 | whole modulator, extracted array |
+| startup | startup.settle_us | <= 20 us | 13.80 | 13.80 | 13.80 | whole modulator, extracted array |
 | array_ratio | array.ratio_err_pct | <= 0.25 % | 0.0031 | 0.0027 | 0.0036 | extracted (signoff/dac_array.toml) |
 | sndr, seg_loss, model_agree | model.*, dc.agree_pct | 74 dB, 2 dB, 0.25 %FS | not built | | | model, pending |
 | logic_*, flow_* | logic.*, flow.* | see the limits | not built | | | RTL, routed netlist, pending |
@@ -78,6 +79,7 @@ extracted; every other row is schematic. The model does not exist yet.
 | ota1_sat, ota2_sat (project) | ota*.sat_worst_mv | >= 50 mV | 70.7 / 68.6 | 58.5 / 56.7 | 79.0 / 74.5 | schematic |
 | ota2_gain_hi / _lo (project) | ota2.gain_hi_db, gain_lo_db | >= 50 dB | 60.94 / 60.94 | 61.88 / 61.88 | 56.48 / 56.45 | schematic |
 | o2_settle (project) | ota2.o2_settle_uv | <= 80 uV | 20.7 | 7.1 | 52.5 | schematic |
+| loop_code_err (project) | dc.loop_code_err_step | <= 0.25 step | 0.001 | 0.008 | 0.011 | whole modulator, extracted array |
 | comp_decision (project) | comp.tdec_ns | <= 20 ns | 2.14 | 3.64 | 1.64 | schematic |
 | comp_reset (project) | comp.reset_residual_uv | <= 40 uV | 0.024 | 0.003 | 0.71 | schematic |
 | clk_nonoverlap_12 / _21 (project) | clkgen.nonoverlap_*_ns | 5-15 ns | 9.76 / 9.78 | 12.29 / 12.28 | 7.87 / 7.87 | schematic |
@@ -85,17 +87,21 @@ extracted; every other row is schematic. The model does not exist yet.
 | clk_sel_margin (project) | clkgen.sel_margin_ns | >= 50 ns | 159.4 | 111.6 | 186.7 | schematic |
 
 Printed beside the rows by the same run: the dc runs' code means 0.250000 / 0.250694 /
-0.250694 and O2 per code at the loop's own decisions 75.04 / 73.13 / 76.54 mV (designed 80)
-at tt / ss / ff. The planted faults were each caught: the bootstrapped switch's pull-down on
-vss (sw_settle) and a fine unit drawn 0.47 % large (array_ratio, which LVS passes).
+0.250694 and O2 per code at the loop's own decisions 80.03 / 80.32 / 80.87 mV (designed 80)
+at tt / ss / ff; codes 8 to 11 at each corner. The planted faults were each caught: the
+bootstrapped switch's pull-down on vss (sw_settle) and a fine unit drawn 0.47 % large (array_ratio, which LVS passes).
 
-Bench times in that run (one thread each, eight cores shared): dc 3,359 / 3,356 / 3,544 s
-at tt / ss / ff, startup 647-673 s, quant 272-480 s a sample, ota1 and ota2 24-57 s,
-clkgen 47-50 s, sw 8-10 s, comp 1-2 s. The targets of 20 minutes a dc corner and 90 s a
+Bench times in that run (one thread each, eight cores shared): dc 3,911 / 4,020 / 4,112 s
+at tt / ss / ff, startup 798-839 s, quant 207-413 s a sample, ota1 and ota2 15-39 s,
+clkgen 39-41 s, sw 6-7 s, comp 1 s. The dc and startup times include a half-cycle timing
+run of 58 to 90 s. The targets of 20 minutes a dc corner and 90 s a
 quant sample are missed; on a quieter machine a quant sample takes 70-130 s.
 
 Runs outside CI, each with `signoff sim` (schematic blocks, extracted array); `make crossed`
-and `make overload` ran on the tree of 634bed2, the comparator of today's tree:
+and `make overload` ran on the tree of 634bed2, the comparator of today's tree, and
+`make overload` and `make tone` before the time-step aid, so their transistor decisions were
+partly numerical; both wait to be made again (a pair of tone runs on 03de2d4 was started
+beside the CI run above and had not finished when this was written):
 - `make crossed` (doc/crossed-corners.md): every row holds at the nine crossed corners. The
   flash's nominal 3 x RMS threshold error there is 0.073 to 0.175 step; it was 0.535 at
   fs_1v62_m40 before the comparator's top-plate reset switches were widened (design notes).
@@ -153,6 +159,9 @@ its planted layout fault.
 - `benches/`: plain ngspice decks (ota1, ota2, quant, comp, sw, clkgen, startup, array), the
   command benches dc, tone and overload on one shared modulator deck (`benches/modulator.py`),
   and their measurements (`benches/spectrum.py`, the recovery count in `benches/overload.py`).
+  Each run of the whole modulator (`benches/startup.py` runs the startup deck) first finds the
+  latch edge in half a cycle at fine steps and then puts breakpoints about it into every cycle,
+  so that the time step resolves each decision.
 - `sweeps/`: configurations outside CI, for the crossed corners and the long runs.
 - `tests/`: tests of the benches' own measurements; `tests/cases/` the project's test inputs;
   `tests/faults/` the planted faults.

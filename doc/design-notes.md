@@ -198,21 +198,27 @@ the review table) and from the review of the revised plan (R10 to R17).
 - **Start-up with reset released at the 90 % point** failed at ss_1v62_m40: the codes stayed
   at 7 for eleven cycles while the bias lines came up, and no 16-cycle window was in range by
   31 us. Fix: reset held 3 us past the 90 % point, as a power-on reset would; settle_us is
-  then 13.80 / 16.15 / 16.15 us at tt / ss / ff (startup bench, signoff sim).
+  then 13.80 / 16.15 / 16.15 us at tt / ss / ff (startup bench, signoff sim), and 13.80 us at
+  each corner since the time-step aid below (CI run of 03de2d4).
 - **The startup bench's first judge read every cycle as bad**, because ngspice's
   `vector(n)` holds 0 .. n-1, not zeros. Fix: `vector(n)*0`.
 - **This loop's codes are busier than the first landing's.** At +1/4 FS DC the dc run at
   typical gave codes 6 to 12 (8 to 11 nearly always) where the first landing gave 9 and 10
   alone. A loop model with ideal thresholds gives 9 and 10, and with thresholds 0.05 step off
-  gives 8 to 11, so this is the flash's small nominal errors, not a fault; the first landing's
-  compressed flash hid it. A 16-cycle code mean then wanders by two codes (1.7 % FS) now and
-  then, so the overload bench judges recovery on 32-cycle means (one code is 0.42 % FS).
+  gives 8 to 11; this was read as the flash's small nominal errors, which the first landing's
+  compressed flash hid. That reading was wrong: the decisions were partly numerical (the
+  note on the flash's decisions below), and with the time-step aid the 64-cycle dc runs give
+  codes 8 to 11 over their last 48 cycles (8 to 10 at ff_1v98_85), as the model with 0.05
+  step errors does. A 16-cycle code
+  mean wandered by two codes (1.7 % FS) now and then, so the overload bench judges recovery
+  on 32-cycle means (one code is 0.42 % FS).
 - **The tone after the flash repair** (make tone, -3 dBFS at bin 3 of 1,024 codes): SNDR
   78.2 / 81.3 dB, HD3 -86.7 / -91.5 dBc and HD5 -80.4 / -82.3 dBc at tt / ss_1v62_m40, each
   harmonic at the floor of its bins (-87.3 / -94.2 and -79.6 / -82.1 dBc). The first landing
   gave HD3 -54 and HD5 -56 dBc, so the distortion was the compressed flash; no second cause
   on the input path shows at this floor. (Tree of 8d0ddf7, before the comparator's
-  top-plate reset repair below; not run since.)
+  top-plate reset repair and before the time-step aid below, so with partly numerical
+  decisions; not repeated to its end since.)
 - **Looser XSPICE time-step control was retried and rejected.** XSPICE forces trtol to 1;
   with `set xtrtol=7` in the dc deck the codes of the 256-cycle run departed from trtol 1's
   from the second cycle at typical and the third at ss_1v62_m40 (226 and 221 of 256 codes
@@ -221,10 +227,50 @@ the review table) and from the review of the revised plan (R10 to R17).
   departed from the fourth cycle (224 of 256) with codes 6 to 13 against 8 to 11, in 29
   against 52 minutes. The dc deck keeps trtol 1 (working runs of the dc bench, eight runs
   sharing the cores).
+- **The flash's decisions in the modulator deck were numerical.** Read against O2 just
+  before the latch edge, 52 of the 256 codes of the dc run at typical in the CI run of
+  6f8f9c9 lay outside their code's window, by up to 1.2 steps (176 mV gave code 8); 58 did
+  at ss_1v62_m40 (0.81 step) and 18 at ff_1v98_85 (0.35 step). In a 16-cycle run at typical,
+  comparator 9 held -19 mV at its gates before the latch edge in two cycles and decided 1 in
+  one and 0 in the other. Cause: the latch edge comes from clkgen, with no breakpoint, and
+  the step control let one 3 to 5 ns step cross the edge and the regeneration; the latch and
+  the comparator outputs then rang from point to point (1.73, 1.86, 1.75 V), the trapezoidal
+  rule's ringing, and the step was accepted. The dc bench's O2 per code read one boundary
+  and missed it all.
+  - Tried: tighter tolerances are right (reltol 1e-3 with the default chgtol: no decision
+    off by 0.1 step in 64 cycles at each corner; chgtol 1e-15 alike over 11 cycles at
+    typical), at 2.3 to 2.6 times the time. Gear integration, at 1.3 times, still erred
+    (0.61 step at typical and 0.36 at ff_1v98_85 in 64 cycles). Copies of the latch and of
+    each comparator's regenerating pair on 1 pF, to make the step control see them, did not
+    help, and on 1 nF the time step collapsed. bypass=1 saved 36 % (16 cycles at typical) but
+    moved O2 by up to 16 mV (with chgtol 1e-15, 11 cycles).
+  - Fix: the command benches (dc, startup, tone, overload) first run half a cycle at 0.2 ns
+    steps to find the latch edge at their corner (98.1 / 129.3 / 78.0 ns after CLK's rise
+    at tt / ss / ff, the same every cycle to 0.25 ns; 129.1 to 129.2 ns in every cycle of a
+    run at tight tolerances at ss), then put breakpoints about the edge into every cycle by
+    pulse sources that load nothing. A first window, 1.2 ns before the edge to 4 ns after
+    it, left two decisions 0.19 step off at ss_1v62_m40: a 5.8 ns step before the window
+    moved clkgen's edge 1.2 ns early, out of it. The window now starts 4 ns before the edge
+    (sixteen breakpoints, to 4.2 ns after it). In 64 cycles at each corner no decision is
+    off by more than 0.009 step, and the codes are those of the run at tight tolerances
+    (all 64 at typical; at ss and ff until cycles 30 and 57, where O2 sat within 4 and 7 mV
+    of a threshold and the two runs' O2 had drifted that far apart, 0.1 mV a cycle). The
+    64 cycles took 944 to 1,006 s with three runs sharing the cores. The dc bench now prints loop_code_err_step, the worst decision, held by the
+    project row loop_code_err (at most 0.25 step). Working runs of the dc bench (64 cycles)
+    from the tree of 03de2d4.
+  - For run time, `set xtrtol=3` with the aid (working runs of 64 cycles, three or four
+    runs sharing the cores): no decision off by more than 0.008 step at any corner, and the
+    tight run's codes at typical, in about 20 % less CPU time; but O2 drifted 10 mV from the
+    tight run by cycle 11 at ss_1v62_m40, against 1 mV with trtol 1. Not adopted yet.
+  - Every transistor run before this repair carries these decisions: the dc, startup, tone
+    and overload figures of the CI run of 6f8f9c9 and earlier, the busier codes of the
+    previous note, and the xtrtol retry (its codes departed from trtol 1's where both were
+    partly numerical). The tone and overload runs below were not yet made again.
 - **Overload.** 1.2 FS for 32 cycles drives both integrators to the rails (O1 1.62 V and O2
   1.76 V differential at typical); after the input returns to +1/4 FS the 32-cycle code means
   are in range again after 14 cycles at typical and 16 at ss_1v62_m40 (make overload, after
-  the comparator's reset repair; 20 and 8 before it).
+  the comparator's reset repair; 20 and 8 before it; both before the time-step aid, so with
+  partly numerical decisions).
 
 ### Flash quantizer (comparator, ladder, flash, clkgen; benches quant, comp, clkgen)
 
