@@ -260,8 +260,9 @@ the review table) and from the review of the revised plan (R10 to R17).
     from the tree of 03de2d4.
   - For run time, `set xtrtol=3` with the aid (working runs of 64 cycles, three or four
     runs sharing the cores): no decision off by more than 0.008 step at any corner, and the
-    tight run's codes at typical, in about 20 % less CPU time; but O2 drifted 10 mV from the
-    tight run by cycle 11 at ss_1v62_m40, against 1 mV with trtol 1. Not adopted yet.
+    tight run's codes at typical, in 20 to 35 % less CPU time (under other loads); but O2
+    drifted 10 mV from the tight run by cycle 11 at ss_1v62_m40, against 1 mV with trtol 1.
+    Not adopted yet.
   - Every transistor run before this repair carries these decisions: the dc, startup, tone
     and overload figures of the CI run of 6f8f9c9 and earlier, the busier codes of the
     previous note, and the xtrtol retry (its codes departed from trtol 1's where both were
