@@ -38,7 +38,9 @@ these runs were made while designing and are not kept. Figures said to come from
   architecture's 20 minutes a corner and stays listed (DR-10 in the review table). A later
   CI run on the same kind of machine timed out at ff after 60 minutes, where an earlier one
   had taken 37 to 40 (the startup bench, the same modulator, slowed alike with the old and
-  the new comparator); the allowance is now 90 minutes, and the next run took 56 to 59.
+  the new comparator); the allowance went to 90 minutes, and the next run took 56 to 59.
+  With the breakpoints about every latch edge (below) the CI run of 03de2d4 took 65 to 69
+  minutes with long runs sharing the cores; the allowance is now 120 minutes.
 - **The startup bench's 90 % point was never found**: `{0.9*vdd}` inside `.control` is not a
   parameter expression there. Fix: the 90 % level is taken from the supply's final value.
 - **Power-up leaves both OTAs' outputs at the rail for about ten cycles** (startup bench,
