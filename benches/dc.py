@@ -71,9 +71,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     first, stop = mod.T0 + (CYCLES - KEPT) * mod.T, mod.T0 + CYCLES * mod.T
-    inputs = f""".param xin={XIN} trst=1.5u
-Vinp vinp_s 0 {{vcm_v + xin*{mod.FS / 2}}}
-Vinn vinn_s 0 {{vcm_v - xin*{mod.FS / 2}}}"""
+    inputs = mod.dc_input(XIN)
     saves = " ".join(["v(y0) v(y1) v(y2) v(y3) v(xdut.o2p) v(xdut.o2n)"]
                      + [f"v({node}) i({source})" for source, node in SOURCES.items()])
     control = "\n".join([f"let pw_{s} = v({n})*i({s})\nmeas tran p_{s} avg pw_{s} from={first} to={stop}"

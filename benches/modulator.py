@@ -18,6 +18,13 @@ def inline(path):
     return re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), Path(path).read_text())
 
 
+def dc_input(xin):
+    """A DC input of xin of full scale, and reset released at 1.5 us: the inputs of deck()."""
+    return f""".param xin={xin} trst=1.5u
+Vinp vinp_s 0 {{vcm_v + xin*{FS / 2}}}
+Vinn vinn_s 0 {{vcm_v - xin*{FS / 2}}}"""
+
+
 def deck(title, inputs, cycles, saves, control, edge=None, tmax=20e-9):
     """The modulator in its bench surroundings, run for a number of clock cycles.
 

@@ -12,9 +12,7 @@ from pathlib import Path
 import modulator as mod
 
 # the latch timing run's surroundings: the dc bench's input, supply on from the start
-TIMING_INPUTS = f""".param xin=0.25 trst=1.5u
-Vinp vinp_s 0 {{vcm_v + xin*{mod.FS / 2}}}
-Vinn vinn_s 0 {{vcm_v - xin*{mod.FS / 2}}}"""
+TIMING_INPUTS = mod.dc_input(0.25)
 
 
 def startup_deck(edge):

@@ -259,7 +259,8 @@ the review table) and from the review of the revised plan (R10 to R17).
     of a threshold and the two runs' O2 had drifted that far apart, 0.1 mV a cycle). The
     64 cycles took 944 to 1,006 s with three runs sharing the cores. The dc bench now prints loop_code_err_step, the worst decision, held by the
     project row loop_code_err (at most 0.25 step). Working runs of the dc bench (64 cycles)
-    from the tree of 03de2d4.
+    from the tree of 03de2d4. Every run in this note is of the whole modulator on the
+    extracted array, every other block schematic.
   - For run time, `set xtrtol=3` with the aid (working runs of 64 cycles, three or four
     runs sharing the cores): no decision off by more than 0.008 step at any corner, and the
     tight run's codes at typical, in 20 to 35 % less CPU time (under other loads); but O2
