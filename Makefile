@@ -10,6 +10,9 @@
 #   make -j2 tone  a -3 dBFS tone on transistors at tt and ss_1v62_m40, about five hours
 #   make -j2 overload   1.2 FS for 32 cycles, then the cycles until the codes follow again
 #   make bench B=ota1 CORNER=ss_1v62_m40    one bench at one corner, while working
+#   make model-sndr CORNER=ss_1v62_m40 AMP=-3dBFS   the model's SNDR at one corner, nominal devices
+#   make budget     the error budget at each corner, from the model runs of the last make test
+#   make datasheet  doc/datasheet.md and its plots, from the last make test
 SHELL    := bash
 PYTHON_EXE ?= python3
 CONFIG   := signoff/jinreq.toml
@@ -18,10 +21,12 @@ CONFIGS  := signoff/dac_array.toml $(CONFIG)
 CORNERS  := tt_1v80_27 ss_1v62_m40 ff_1v98_85
 CORNER   ?= tt_1v80_27
 B        ?= dc
+AMP      ?= -3dBFS
 # the d_cosim library of the logic: build/cosim/jinreq_cosim.so
 include rtl/cosim.mk
 
-.PHONY: all build dac-gds typ extract corners bench tone overload test clean $(addprefix corner-,$(CORNERS))
+.PHONY: all build dac-gds typ extract corners bench tone overload model-sndr budget datasheet test clean \
+        $(addprefix corner-,$(CORNERS))
 
 all: build
 
@@ -47,6 +52,19 @@ $(addprefix corner-,$(CORNERS)): corner-%: build
 
 bench: build
 	signoff sim $(CONFIG) $(B) --corner $(CORNER)
+
+# the model bench at one corner without mismatch samples, at any amplitude
+model-sndr: build
+	mkdir -p build/model-sndr
+	MODEL_AMPLITUDE=$(AMP) signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 \
+	    --out build/model-sndr/$(CORNER) > build/model-sndr/$(CORNER).log 2>&1 || { cat build/model-sndr/$(CORNER).log; exit 1; }
+	@grep -oE '\b(amplitude_dbfs|sndr_db)=[-+0-9.e]+' build/model-sndr/$(CORNER).log | head -2 | sed 's/^/$(CORNER): /'
+
+budget:
+	python3 sweeps/budget.py build/signoff/jinreq
+
+datasheet: build
+	python3 sweeps/datasheet.py build/signoff doc
 
 # each block's shortest bench at the corners that no CI configuration visits
 CROSSINGS       := ff_1v62_85 ff_1v62_m40 ss_1v62_85 ss_1v98_m40 tt_1v62_85 sf_1v62_m40 \
@@ -76,6 +94,8 @@ long-tone-% long-overload-%: build
 	signoff sim sweeps/long.toml $(word 2,$(subst -, ,$@)) --corner $* --out build/long/$(word 2,$(subst -, ,$@))_$*
 
 test: build
+	mkdir -p build/signoff
+	echo "commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown), $$(date -u +%Y-%m-%d)" > build/signoff/run.txt
 	python3 -m pytest -q tests
 	@echo "== open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending || true
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -128,6 +128,19 @@ foreach el cpn0 cpn1 cpn2 cpn3 fpn0 fpn1 fpn2 fpn3 fpn4 fpn5 fpn6 csbn cibn
   let k = k + 1
 end
 
+* element values in fF, each side
+let k = 0
+foreach el cpp0 cpp1 cpp2 cpp3 fpp0 fpp1 fpp2 fpp3 fpp4 fpp5 fpp6 csbp cibp
+  let c = cp[k]*1e15
+  echo "c_{$el}_ff = $&c"
+  let k = k + 1
+end
+let k = 0
+foreach el cpn0 cpn1 cpn2 cpn3 fpn0 fpn1 fpn2 fpn3 fpn4 fpn5 fpn6 csbn cibn
+  let c = cn[k]*1e15
+  echo "c_{$el}_ff = $&c"
+  let k = k + 1
+end
 * print keeps ten digits where echo rounds to six
 let cs_gain_p = cp[11]/(15*cup)
 let cs_gain_n = cn[11]/(15*cun)

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""dc bench: 256 cycles of the whole modulator on transistors at +1/4 FS DC, logic by d_cosim.
+"""dc bench: 256 cycles of the whole modulator on transistors at +1/4 FS DC, logic by d_cosim, then the model.
 
 Prints mean_err_pct (|mean of (2Y - 15)/15 over the last 192 codes - 1/4| in % FS), power_mw
 (mean of |V I| of every supply and reference source over those cycles), the code mean, and
 O2 per code at the loop's own decisions, and the worst decision: how far O2 lay outside the
-window of the code it gave. Exits non-zero when the simulation fails.
+window of the code it gave. The model then runs the same input with the block figures that
+this run measures at this corner, and agree_pct compares the two code means. Exits non-zero
+when a simulation fails.
 """
 import os
 import sys
@@ -12,6 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
+import blocks
+import model
 import modulator as mod
 
 CYCLES, KEPT = 256, 192          # the row's run; `--cycles N` shortens a working run only
@@ -111,6 +115,19 @@ def main():
     print(f"loop_code_err_step = {code_error(o2[CYCLES - KEPT:], codes):.3f}")
     hist = np.bincount(codes, minlength=16)
     print("codes: " + " ".join(f"{k}:{n}" for k, n in enumerate(hist) if n))
+
+    # the model on the same input, noise off
+    try:
+        binary = model.build(folder)
+        params, _ = blocks.parameters(blocks.measure(folder), float(os.environ.get("SIGNOFF_TEMP", "27")))
+        params["noise_rms"] = 0.0
+        model_codes = model.run(binary, folder, "dc_model", params, CYCLES, dc=XIN)[CYCLES - KEPT:]
+    except (RuntimeError, ValueError, OSError) as failure:
+        print(f"Error: the model half failed: {failure}")
+        return 1
+    model_mean = float(np.mean((2 * model_codes - 15) / 15))
+    print(f"model_code_mean = {model_mean:.6f}")
+    print(f"agree_pct = {100 * abs(model_mean - m):.4f}")
     return 0
 
 

@@ -240,6 +240,8 @@ while k < 15
   let e = err[k]
   set nn = "$&n"
   echo "thr{$nn}_err_steps = $&e"
+  let t = 1000*threshold[k]
+  echo "thr{$nn}_mv = $&t"
   let k = k + 1
 end
 let seg_mv = 1000*seg

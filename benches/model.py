@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+"""model bench: block runs at this corner and sample, then the real-number model's SNDR and segmentation loss."""
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import blocks
+import modulator as mod
+from spectrum import tone_figures
+
+RECORD, SETTLE = 16384, 512
+TONE_BIN, BAND_BIN = 13, 256            # 1.016 kHz; the 20 kHz band ends at bin 256
+DRAWS = 8                               # unit-mismatch draws of the segmentation loss
+FLOOR_DB = 140                          # a budget term too small to resolve prints this
+SOURCES = ["rtl/therm2bin.sv", "rtl/req.sv", "rtl/dwa.sv", "rtl/jinreq_logic.sv",
+           "model/jinreq_model.sv", "model/model_run.sv"]
+
+
+def build(folder):
+    """Verilate the model and the logic from the tree into folder; returns the binary."""
+    objects = folder / "model_obj"
+    command = ["verilator", "--binary", "--timing", "-O2", "-Wno-fatal", "--top-module", "model_run",
+               "-Mdir", str(objects)] + [str(mod.ROOT / source) for source in SOURCES]
+    done = subprocess.run(command, capture_output=True, text=True, env={**os.environ, "TMPDIR": "/tmp"})
+    (folder / "verilator.log").write_text(done.stdout + done.stderr)
+    binary = objects / "Vmodel_run"
+    if done.returncode != 0 or not binary.exists():
+        raise RuntimeError("Verilator could not build the model (verilator.log)")
+    return binary
+
+
+def run(binary, folder, name, params, cycles, amplitude=0.0, frequency=0.0, dc=0.0):
+    """One model run; returns its codes Y, one a cycle."""
+    blocks.write_params(folder / f"{name}.params", params)
+    out = folder / f"{name}.codes"
+    done = subprocess.run([str(binary), f"+params={folder / name}.params", f"+out={out}", f"+cycles={cycles}",
+                           f"+amplitude={amplitude:.12g}", f"+frequency={frequency:.12g}", f"+dc={dc:.12g}"],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RuntimeError(f"model run {name} failed: {(done.stdout + done.stderr).strip()[-300:]}")
+    codes = np.loadtxt(out, dtype=int, ndmin=1)
+    if codes.size != cycles or np.any((codes < 0) | (codes > 15)):
+        raise RuntimeError(f"model run {name} wrote {codes.size} codes for {cycles} cycles, or a code outside 0..15")
+    return codes
+
+
+def tone(binary, folder, name, params, amplitude_dbfs, record=RECORD, settle=SETTLE, tone_bin=TONE_BIN,
+         band_bin=BAND_BIN):
+    """Figures of a coherent tone: SNDR over the band, HD3 and HD5 beside their floors."""
+    codes = run(binary, folder, name, params, settle + record, 10 ** (amplitude_dbfs / 20), tone_bin / record)
+    return tone_figures((2 * codes[settle:] - 15) / 15, tone_bin, band_bin)
+
+
+def in_band_power(figures):
+    """Signal power over SNDR: the in-band noise and distortion of a tone run, in full-scale units."""
+    return 10 ** (figures["amplitude_dbfs"] / 10) / 10 ** (figures["sndr_db"] / 10)
+
+
+def term_db(signal, power):
+    """A budget term as signal over its own power, in dB; FLOOR_DB where it does not resolve."""
+    return FLOOR_DB if power <= signal * 10 ** (-FLOOR_DB / 10) else 10 * math.log10(signal / power)
+
+
+def amplitude_dbfs():
+    text = os.environ.get("MODEL_AMPLITUDE", "-3dBFS").strip()
+    value = float(text[:-4] if text.lower().endswith("dbfs") else text)
+    if not -120 < value <= 0:
+        raise ValueError(f"amplitude {text} outside -120..0 dBFS")
+    return value
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
+    try:
+        amplitude = amplitude_dbfs()
+        binary = build(folder)
+        runs = blocks.measure(folder)
+        params, noise = blocks.parameters(runs, temp)
+        params["noise_seed"] = seed
+        ideal = blocks.ideal_params()
+
+        # the row's figure
+        full = tone(binary, folder, "sndr", params, amplitude)
+
+        # segmentation loss: both DACs at 1 % unit mismatch over the same draws, no noise
+        quiet = {**params, "noise_rms": 0.0}
+        segmented, single = [], []
+        for draw in range(DRAWS):
+            seg_weights, single_weights = blocks.unit_draw(1000 * seed + draw)
+            segmented.append(tone(binary, folder, f"seg{draw}", {**quiet, **seg_weights}, -3)["sndr_db"])
+            single.append(tone(binary, folder, f"single{draw}", {**quiet, **single_weights, "single_bank": 1},
+                               -3)["sndr_db"])
+
+        # budget: each impairment alone on the designed loop
+        base = tone(binary, folder, "ideal", ideal, -3)
+        signal = 10 ** (base["amplitude_dbfs"] / 10)
+        floor = in_band_power(base)
+        alone = {
+            "quantization": {f"threshold{k}": params[f"threshold{k}"] for k in range(1, 16)},
+            "mismatch": {name: params[name] for name in params
+                         if name == "k_in" or name.startswith(("coarse", "fine"))},
+            "settling": {"settle1": params["settle1"], "settle2": params["settle2"]},
+            "distortion": {name: params[name] for name in params
+                           if name.startswith(("out", "gain", "load"))},
+        }
+        terms = {}
+        for term, changes in alone.items():
+            figures = tone(binary, folder, f"budget_{term}", {**ideal, **changes}, -3)
+            power = in_band_power(figures)
+            terms[term] = power if term == "quantization" else power - floor
+        thermal = (noise["ktc_v2"] + noise["ota_v2"]) / mod.FS ** 2 / blocks.OSR
+        flicker = noise["flicker_v2"] / mod.FS ** 2 / blocks.OSR
+
+        # the transistor tone run's input and record, noise off
+        short = tone(binary, folder, "tone1024", quiet, -3, record=1024, settle=64, tone_bin=3, band_bin=16)
+    except (RuntimeError, ValueError, OSError) as failure:
+        print(f"Error: {failure}")
+        return 1
+
+    print(f"record = {RECORD}")
+    print(f"tone_bin = {TONE_BIN}")
+    print(f"band_bin = {BAND_BIN}")
+    print(f"amplitude_dbfs = {full['amplitude_dbfs']:.2f}")
+    print(f"sndr_db = {full['sndr_db']:.2f}")
+    print(f"hd3_dbc = {full['hd3_dbc']:.2f}")
+    print(f"hd5_dbc = {full['hd5_dbc']:.2f}")
+    print(f"seg_sndr_db = {np.mean(segmented):.2f}")
+    print(f"single_sndr_db = {np.mean(single):.2f}")
+    print(f"seg_loss_db = {np.mean(single) - np.mean(segmented):.2f}")
+    print(f"noise_ktc_uv = {1e6 * math.sqrt(noise['ktc_v2'] / blocks.OSR):.2f}")
+    print(f"noise_ota_uv = {1e6 * math.sqrt(noise['ota_v2'] / blocks.OSR):.2f}")
+    print(f"noise_flicker_uv = {1e6 * math.sqrt(noise['flicker_v2'] / blocks.OSR):.2f}")
+    print(f"budget_ideal_db = {base['sndr_db']:.2f}")
+    for term in ("quantization", "mismatch", "settling", "distortion"):
+        print(f"budget_{term}_db = {term_db(signal, terms[term]):.2f}")
+    print(f"budget_thermal_db = {term_db(signal, thermal):.2f}")
+    print(f"budget_flicker_db = {term_db(signal, flicker):.2f}")
+    print(f"budget_total_db = {full['sndr_db']:.2f}")
+    for name in ("sndr_db", "hd3_dbc", "hd3_floor_dbc", "hd5_dbc", "hd5_floor_dbc"):
+        print(f"tone1024_{name} = {short[name]:.2f}")
+    print(f"k_in = {params['k_in']:.6f}")
+    print(f"latch_after_p1d_ns = {runs['clkgen']['latch_after_p1d_ns']:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
