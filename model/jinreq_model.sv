@@ -137,19 +137,18 @@ module jinreq_model (
         return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
     endfunction
 
-    // flash
+    // flash, or the test's codes
+    logic [14:0] flash;
     always_comb begin
-        for (int k = 0; k < 15; k++) therm[k] = (o2 > threshold[k]);
+        for (int k = 0; k < 15; k++) flash[k] = (o2 > threshold[k]);
     end
+    assign therm = force_en ? force_therm : flash;
 
     // logic
-    logic [14:0] therm_in;
-    assign therm_in = force_en ? force_therm : therm;
-
-    jinreq_logic u_logic (.clk(clk), .rst_n(rst_n), .therm(therm_in), .sel(sel_segmented), .y(y_segmented));
+    jinreq_logic u_logic (.clk(clk), .rst_n(rst_n), .therm(therm), .sel(sel_segmented), .y(y_segmented));
 
     logic [3:0] y_count;
-    therm2bin #(.N(15)) u_count (.therm(therm_in), .y(y_count));
+    therm2bin #(.N(15)) u_count (.therm(therm), .y(y_count));
     dwa #(.K(15)) u_single (.clk(clk), .rst_n(rst_n), .code(y_count), .sel(sel_single));
     logic [14:0] single_q;
     always_ff @(posedge clk) begin

@@ -52,7 +52,8 @@ module jinreq_logic (
     logic valid = 1'b0;
     always @(posedge clk) begin
         valid <= 1'b1;
-        if (valid) begin
+        // selects made from the unknown power-up state stay unknown until the second edge
+        if (valid && !$isunknown({sel, y})) begin
             if (2 * (4 * ones(sel, 0, 3) + ones(sel, 4, 10)) - 23 != 2 * int'(y) - 15)
                 $error("jinreq_logic: DAC value %0d units, code %0d wants %0d",
                        2 * (4 * ones(sel, 0, 3) + ones(sel, 4, 10)) - 23, y, 2 * int'(y) - 15);
