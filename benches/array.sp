@@ -1,6 +1,4 @@
-array bench: ratio of every element of the unit array to its share of the side's units
-* C of an element is the current into its summing-side net per volt on its own plate, over
-* 2 pi f; every net sits at vdd/2 and reaches AC ground through 10 Ohm.
+array bench: element ratios of the unit array
 
 Xdut cpp0 cpp1 cpp2 cpp3 fpp0 fpp1 fpp2 fpp3 fpp4 fpp5 fpp6 csbp topp ciap cibp
 + cpn0 cpn1 cpn2 cpn3 fpn0 fpn1 fpn2 fpn3 fpn4 fpn5 fpn6 csbn topn cian cibn 0 dac_array
@@ -77,7 +75,7 @@ compose units values 4 4 4 4 1 1 1 1 1 1 1 15 15
 let cp = vector(13)
 let cn = vector(13)
 
-* one AC point for each driven element
+* one AC point for each driven element, C from the summing-side current
 let k = 0
 foreach el cpp0 cpp1 cpp2 cpp3 fpp0 fpp1 fpp2 fpp3 fpp4 fpp5 fpp6 csbp
   alter @v{$el}[acmag] = 1
@@ -141,7 +139,7 @@ foreach el cpn0 cpn1 cpn2 cpn3 fpn0 fpn1 fpn2 fpn3 fpn4 fpn5 fpn6 csbn cibn
   echo "c_{$el}_ff = $&c"
   let k = k + 1
 end
-* print keeps ten digits where echo rounds to six
+* print rather than echo, which rounds to six digits
 let cs_gain_p = cp[11]/(15*cup)
 let cs_gain_n = cn[11]/(15*cun)
 let cu_p_ff = cup*1e15

@@ -1,4 +1,4 @@
-comp: comparator decision time at 0.1 ladder step (4 mV) overdrive, and the top plates' reset
+comp bench: comparator decision time and top-plate reset
 .param tp2=150n tear=3.4n tnov=10n tlat=80n tdec=20n
 .param tp1d={tp2+2*tear+tnov} tcyc={tp2+2*tear+2*tnov+tlat+tdec}
 
@@ -7,8 +7,9 @@ Vcm vcm_s 0 0.8
 Rcm vcm_s vcm 10
 Ccm vcm 0 1n
 
-* signal as OTA2 gives it, through 1 kohm: O2's far end, -0.7 V, then +4 and -4 mV about the
-* threshold; the top plates leave the far cycle 0.3 V from VCM each
+* O2 as OTA2 drives it
+* A far cycle leaves the top plates well away from VCM for the reset to clear. The next two
+* cycles sit a tenth of a ladder step above and below the threshold.
 Vinp inp_s 0 pwl(0 0.45 {tcyc+5n} 0.45 {tcyc+6n} 0.802 {2*tcyc+5n} 0.802 {2*tcyc+6n} 0.798)
 Rinp inp_s inp 1k
 Vinn inn_s 0 pwl(0 1.15 {tcyc+5n} 1.15 {tcyc+6n} 0.798 {2*tcyc+5n} 0.798 {2*tcyc+6n} 0.802)
@@ -16,7 +17,7 @@ Rinn inn_s inn 1k
 Cw_inp inp 0 20f
 Cw_inn inn 0 20f
 
-* middle ladder taps: a ladder's source resistance with its 1 pF
+* middle ladder taps
 Vrefp refp_s 0 0.8
 Rrefp refp_s refp 5k
 Crefp refp 0 1p
@@ -24,7 +25,7 @@ Vrefn refn_s 0 0.8
 Rrefn refn_s refn 5k
 Crefn refn 0 1p
 
-* phases, 1 ns edges through 50 ohm, from phase 2
+* phases, starting in phase 2
 Vp2 p2_s 0 pulse({vdd} 0 {tp2} 1n 1n {tcyc-tp2-2n} {tcyc})
 Rp2 p2_s p2 50
 Vp2d p2d_s 0 pulse({vdd} 0 {tp2+tear} 1n 1n {tcyc-tp2-2n} {tcyc})
@@ -40,7 +41,7 @@ Rlat lat_s lat 50
 
 XC inp inn refp refn vcm p1d p1db p2 p2d p2db lat q qb vdd 0 comparator
 
-* next stage: a minimum inverter and the route to the logic
+* next stage, a minimum inverter and the route to the logic
 XGP g q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGN g q 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 ad=0.19 as=0.19 pd=1.88 ps=1.88
 Cw_q q 0 10f
@@ -59,7 +60,7 @@ let tstop = 3*pl[6]
 tran 0.05n $&tstop 0 2n
 let vh = v(vdd)[0]/2
 
-* top plates just before they leave VCM in the cycle after the far one
+* top-plate residue after the far cycle
 let gd = v(xc.gl) - v(xc.gr)
 let gres = 10
 meas tran gres find gd at=$&tres
@@ -70,7 +71,7 @@ end
 let reset_residual_uv = 1e6*abs(gres)
 echo "reset_residual_uv = $&reset_residual_uv"
 
-* cycle 1 at +4 mV: q rises; cycle 2 at -4 mV: q falls
+* decision times, q rising then falling
 let trise = -1
 let tfall = -1
 meas tran trise trig v(lat) val=$&vh rise=1 td=$&t1 targ v(q) val=$&vh rise=1 td=$&t1

@@ -143,11 +143,11 @@ def main():
     dump.unlink(missing_ok=True)
     sources = [str(ROOT / f) for f in RTL + [MODEL, BENCH]]
     try:
-        run(["verilator", "--binary", "-j", "2", "-Wno-fatal", "--top-module", "logic_tb",
+        run(["verilator", "--binary", "-j", "1", "-Wno-fatal", "--top-module", "logic_tb",
              "--Mdir", str(objects), "-o", "logic_tb"] + sources, folder / "verilator_build.log")
-        # Power-up values are drawn from seed 1, so that the first reset has a state to clear. The
-        # logic's own DAC assertion would stop the run at its first failure; the error limit lets
-        # the run finish, so that every cycle is counted here.
+        # Power-up values are drawn from a fixed seed to give the first reset a state to clear.
+        # The error limit keeps the logic's own DAC assertion from stopping the run, so that all
+        # cycles are counted here.
         log = run([str(objects / "logic_tb"), f"+dump={dump}", "+verilator+seed+1", "+verilator+rand+reset+2",
                    "+verilator+error+limit+1000000"], folder / "logic_tb.log")
         rows = read_dump(dump.read_text())

@@ -38,9 +38,10 @@ module logic_reset_tb;
         return t;
     endfunction
 
-    // The first lclk edge in reset registers selects made from the power-up state, unknown here
-    // (any state gives valid selects in silicon), and clears that state. Outputs are counted
-    // from the second edge in reset on, after the edge and again just before the next one.
+    // The first lclk edge in reset registers selects made from the power-up state and clears
+    // that state. Those selects are unknown in simulation, though any state gives valid selects
+    // in silicon, so outputs are counted from the second edge on, after each edge and again
+    // just before the next.
     initial begin
         powerup_unknowns = unknown_bits({sel, y});
         for (int n = 0; n < RESET_CYCLES + RUN_CYCLES; n++) begin

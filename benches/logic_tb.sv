@@ -1,4 +1,4 @@
-// logic_tb: the logic inside the model's loop and on forced codes, one dump line a cycle
+// logic_tb: the logic in the model's loop and on forced codes
 module logic_tb;
     localparam int  STRETCH   = 18432;             // cycles of each kind
     localparam int  DC_LEVELS = 9;
@@ -35,7 +35,7 @@ module logic_tb;
         return 15'((32'd1 << code) - 1);
     endfunction
 
-    // one comparator out of order: a one above the first zero, or a zero below the top one
+    // one comparator out of order, a one above the first zero or a zero below the top one
     function automatic logic [14:0] bubble(input int code);
         logic [14:0] t;
         int          places [4];
@@ -66,8 +66,8 @@ module logic_tb;
         return 1'b0;
     endfunction
 
-    // Inputs change mid phase 2, the logic's inputs are read just before the rising edge and its
-    // outputs just after it. While force_en is high the logic sees force_therm, so that is dumped.
+    // Inputs change mid phase 2. The logic's inputs are read just before the rising edge and its
+    // outputs just after it. With force_en high the logic sees force_therm, and that is dumped.
     task automatic cycle(input string kind, input logic reset, input logic forced,
                          input logic [14:0] code, input real level);
         logic        rst_seen;
@@ -97,7 +97,7 @@ module logic_tb;
         if (file == 0) $fatal(1, "logic_tb: cannot write %s", path);
         pulse_left = 0;
 
-        // model loop, tone, after a power-up reset of 4 cycles
+        // model loop, tone, after a power-up reset
         seed = 32'h1234_5678;
         for (int n = 0; n < STRETCH; n++)
             cycle("tone", reset_at(n) || n < 4, 1'b0, '0,

@@ -23,7 +23,7 @@ SOURCES = ["rtl/therm2bin.sv", "rtl/req.sv", "rtl/dwa.sv", "rtl/jinreq_logic.sv"
 def build(folder):
     """Verilate the model and the logic from the tree into folder; returns the binary."""
     objects = folder / "model_obj"
-    command = ["verilator", "--binary", "--timing", "-O2", "-Wno-fatal", "--top-module", "model_run",
+    command = ["verilator", "--binary", "--timing", "-j", "1", "-O2", "-Wno-fatal", "--top-module", "model_run",
                "-Mdir", str(objects)] + [str(mod.ROOT / source) for source in SOURCES]
     done = subprocess.run(command, capture_output=True, text=True, env={**os.environ, "TMPDIR": "/tmp"})
     (folder / "verilator.log").write_text(done.stdout + done.stderr)

@@ -19,7 +19,7 @@ def inline(path):
 
 
 def dc_input(xin):
-    """A DC input of xin of full scale, and reset released at 1.5 us: the inputs of deck()."""
+    """Inputs for deck() at a DC level of xin of full scale, with the reset release."""
     return f""".param xin={xin} trst=1.5u
 Vinp vinp_s 0 {{vcm_v + xin*{FS / 2}}}
 Vinn vinn_s 0 {{vcm_v - xin*{FS / 2}}}"""
@@ -59,9 +59,9 @@ tran {min(2e-9, tmax)} {T0 + cycles * T} 0 {tmax}
 
 
 def breakpoints(edge):
-    """Sources that load nothing and put sixteen breakpoints about every latch edge, from 4 ns
-    before it to 4.2 ns after, so that the time step resolves each decision's regeneration.
-    They start early because a long step before them moves clkgen's edge by a nanosecond."""
+    """Sources that load nothing and put breakpoints about every latch edge, so that the time
+    step resolves each decision's regeneration. They start a few ns early because a long step
+    just before them moved clkgen's edge."""
     e = T0 + edge
     return f"""* time-step aid, loading nothing: breakpoints about every latch edge
 Vbk1 bk1 0 pulse(0 1 {e - 4.0e-9} 0.8n 0.8n 0.8n {T})
@@ -72,9 +72,9 @@ Vbk4 bk4 0 pulse(0 1 {e + 2.4e-9} 0.6n 0.6n 0.6n {T})
 
 
 def latch_edge(folder, inputs):
-    """The latch edge after CLK's rise at this corner, from the first half cycle at 0.2 ns steps.
+    """The latch edge after CLK's rise at this corner, from a half-cycle run at a fine step.
 
-    The edge comes from clkgen's delay and is the same every cycle to 0.25 ns.
+    The edge comes from clkgen's delays and repeats from cycle to cycle.
     """
     control = "let half = v(vdd)[0]/2\nmeas tran tl when v(xdut.latch)=$&half rise=1"
     log = run(folder, "latch", deck("latch timing: jinreq, half a cycle", inputs, 0.5, "v(vdd) v(xdut.latch)",

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""overload bench: the whole modulator driven to 1.2 FS for 32 cycles, then back to +1/4 FS."""
+"""overload bench: recovery of the whole modulator from an input beyond full scale."""
 import os
 import sys
 from pathlib import Path
@@ -10,8 +10,8 @@ import modulator as mod
 
 BEFORE, OVER, AFTER = 48, 32, 80
 LEVEL, OVERLOAD = 0.25, 1.2
-# A 16-cycle mean of this loop wanders by two codes (1.7 % FS) now and then in steady state, so
-# recovery is judged on 32 cycles, where one code is 0.42 % FS.
+# Recovery is judged on a long mean, because a 16-cycle mean of this loop wanders now and then
+# in steady state.
 WINDOW, TOLERANCE = 32, 0.01
 
 
@@ -24,7 +24,7 @@ def recovery(codes, start, target):
     y = (2 * np.asarray(codes, dtype=float) - 15) / 15
     if y.ndim != 1 or not 0 <= start <= y.size - WINDOW or not np.all(np.isfinite(y)):
         raise ValueError("the record is too short for a window after the start, or garbled")
-    means = np.convolve(y, np.ones(WINDOW) / WINDOW, mode="valid")      # means[n]: codes n..n+15
+    means = np.convolve(y, np.ones(WINDOW) / WINDOW, mode="valid")      # means[n] starts at code n
     off = np.nonzero(np.abs(means[start:] - target) > TOLERANCE)[0]
     if off.size and off[-1] == means.size - start - 1:
         raise ValueError("the codes do not follow the input by the end of the record")

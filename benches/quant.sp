@@ -1,22 +1,19 @@
-quant: flash thresholds on OTA2's outputs in the int2 network, searched in the control block
+quant bench: flash thresholds with OTA2 driving the flash
 .include netlist/int2.spice
 .include netlist/flash.spice
 
-* reltol 1e-3 with a 10 ns step limit moved no threshold by more than 0.3 mV against
-* reltol 1e-4 with 2 ns, at a third of the time
+* loose tolerances, checked against reltol 1e-4 with a 2 ns step limit
 .option reltol=1e-3 klu
 
-* comparator phases
-* tp2: top plates on VCM, tear: early to late phase, tnov: non-overlap, tlat: p1d to latch
-* as clkgen makes it at typical, tdec: latch high
+* comparator phase timing, tlat as clkgen gives it at typical
 .param tp2=150n tear=3.4n tnov=10n tlat=80n tdec=15n seg=40m
 .param tp1d={tp2+2*tear+tnov} tcyc={tp2+2*tear+2*tnov+tlat+tdec}
 
-* supplies, the flash on its own
+* supplies, the flash on its own source
 Vvdd vdd 0 {vdd}
 Vddq vddq 0 {vdd}
 
-* references, each through 10 ohm with 1 nF
+* references
 Vrefp vrefp_s 0 1.2
 Rrefp vrefp_s vrefp 10
 Crefp vrefp 0 1n
@@ -30,7 +27,7 @@ Vcmi vcmi_s 0 0.35
 Rcmi vcmi_s vcmi 10
 Ccmi vcmi 0 1n
 
-* bias, 10 uA with 10 Mohm in parallel
+* bias
 Ib vdd ibias dc 10u
 Rib vdd ibias 10meg
 Xbias ibias vbn1 vbp1 vbcn1 vbcp1 vbn2 vbp2 vbcn2 vbcp2 vdd 0 bias
@@ -57,12 +54,10 @@ Rirst irst_s irst 50
 Xi2 o1p o1n o2p o2n vcm vcmi ip1 ip1d ip1b ip1db ip2 ip2d ip2b ip2db irst vbn2 vbp2 vbcn2 vbcp2 vdd 0 int2
 
 * operating point of the frozen integrator
-* In a frozen phase the CMFB node and the summing nodes only hold charge, so each reaches a
-* bench source through 1e6 H, a short at DC and open over the run. The CMFB node's source
-* copies the switched-capacitor CMFB's steady state (cmc - vbn = output common mode - vcm).
-* Each summing node's source follows its own side's output 0.45 V down, less the O2 that
-* OTA1's outputs give through Cff, a DC loop that starts O2 at 1.5 (o1p - o1n) whatever
-* the OTA's offset in a mismatch sample.
+* The CMFB node and the summing nodes only hold charge in a frozen phase, so each reaches a
+* bench source through 1e6 H, a short at DC and open over the run. The sources copy the
+* CMFB's steady state and close a DC loop that starts O2 at 1.5 (o1p - o1n) whatever the
+* OTA's offset.
 Bhcm hcm 0 v=v(vbn2)+0.5*(v(o2p)+v(o2n))-v(vcm)
 Lhcm xi2.xota.cmc hcm 1e6
 Bhsp hsp 0 v=v(o2p)-v(vcm)+v(vcmi)-0.75*(v(o1p)-v(o1n))
@@ -70,13 +65,13 @@ Lhsp xi2.s2p hsp 1e6
 Bhsn hsn 0 v=v(o2n)-v(vcm)+v(vcmi)+0.75*(v(o1p)-v(o1n))
 Lhsn xi2.s2n hsn 1e6
 
-* OTA1's outputs, through 1 kohm; the control block steps them after each decision
+* OTA1's outputs, stepped by the control block
 Vo1p o1p_s 0 dc {0.8-7*seg/1.5}
 Ro1p o1p_s o1p 1k
 Vo1n o1n_s 0 dc {0.8+7*seg/1.5}
 Ro1n o1n_s o1n 1k
 
-* comparator phases, 1 ns edges through 50 ohm, from phase 2
+* comparator phases, starting in phase 2
 Vcp2 cp2_s 0 pulse({vdd} 0 {tp2} 1n 1n {tcyc-tp2-2n} {tcyc})
 Rcp2 cp2_s cp2 50
 Vcp2d cp2d_s 0 pulse({vdd} 0 {tp2+tear} 1n 1n {tcyc-tp2-2n} {tcyc})
@@ -97,8 +92,8 @@ set num_threads=1
 save v(vdd) v(xq.ta1) v(xq.ta15) v(xq.tb1) v(xq.tb15) v(o2p) v(o2n) i(vddq) i(vrefp) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
 * cycle timing from the phase sources
-* O2 is read as the comparators sample it, just before the top plates leave VCM at the fall
-* of p2, and each decision just before the latch falls.
+* O2 is read at the fall of p2, as the comparators sample it, and each decision just before
+* the latch falls.
 let pc = @vcp2[pulse]
 let pl = @vclat[pulse]
 let tcyc = pc[6]
@@ -106,11 +101,10 @@ let tsmp = pc[2]
 let tread = pl[2] + pl[3] + pl[5] - 1n
 set tnext = "$&tread"
 
-* one transient, paused after every decision
-* At each pause OTA1's outputs step to the next comparator's level, and O2 settles in the
-* rest of phase 1 and in phase 2. The comparators take their turns in a fixed order, odd
-* ones up and even ones down, so each level follows the same neighbor in every sweep and
-* O2's settling error repeats.
+* one transient, paused after each decision
+* At each pause OTA1's outputs step to the next comparator's level. The comparators take
+* turns in a fixed order, odd ones up and even ones down, so that each level follows the same
+* neighbor and O2's settling error repeats from sweep to sweep.
 stop when time > $tnext
 tran 0.2n 100u 0 10n
 let vddv = v(vdd)[0]
@@ -141,9 +135,8 @@ let open = vector(15)*0 + 1
 let visits = vector(15)*0
 let lastcmd = vector(15)*0
 let lastsmp = vector(15)*0
-* Each threshold is bracketed to 1.6 mV (0.04 step): a first step of 6 mV from the ideal
-* threshold, then three halvings. One more halving would cost a sweep of 15 decisions,
-* about 18 s on one thread.
+* bisection from the ideal threshold
+* The search stops after three halvings, because one more costs a whole sweep of decisions.
 let width = 6m
 let bracket = 1.6m
 let cmd = @vo1p[dc] - @vo1n[dc]
@@ -250,7 +243,7 @@ let thr_max_err_steps = vecmax(err)
 let resolution_steps = bracket/seg
 let decisions = cycle + 1
 
-* flash supply in phase 2 of the second cycle, after a full reset
+* flash supply current, phase 2 of the second cycle
 let tw1 = tcyc + 30n
 let tw2 = tcyc + tsmp - 5n
 let iflash = 1

@@ -10,15 +10,15 @@ def power_spectrum(y):
     n = y.size
     window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(n) / n)
     spectrum = np.abs(np.fft.rfft((y - y.mean()) * window)) ** 2
-    return spectrum / (np.sum(window) / 2) ** 2 / 1.5      # 1.5: the Hann window's noise bandwidth
+    return spectrum / (np.sum(window) / 2) ** 2 / 1.5      # Hann noise bandwidth
 
 
 def tone_figures(y, tone_bin, band_bin):
     """SNDR over bins 2..band_bin and HD3, HD5 beside the noise floor about their bins.
 
-    y: codes in full-scale units (-1..+1), a whole number of tone periods long.
-    Bins 0 and 1 hold DC and its leakage and are left out. Powers are in dB of full scale;
-    each harmonic and its floor are summed over the same 2 LOBE + 1 bins, so they compare.
+    y holds codes in full-scale units (-1..+1), a whole number of tone periods long. Bins 0
+    and 1 hold DC and its leakage and are left out. Powers are in dB of full scale. Each
+    harmonic and its floor are summed over the same 2 LOBE + 1 bins, so they can be compared.
     """
     y = np.asarray(y, dtype=float)
     if y.ndim != 1 or y.size < 64 or not np.all(np.isfinite(y)):

@@ -1,16 +1,16 @@
 * sw bench: switch settling and bootsw terminal voltages
-* Each switch closes at 5 ns and its load is read at the end of the phase, 370 ns later.
-* Each load starts 0.4 V from its level toward VCM, so every case settles a step, and each
-* source has the impedance it has in the modulator. Errors are in ppm of the 0.8 V full scale.
 .param tph=370n
 Vvdd vdd 0 {vdd}
+
+* switch phases
 Vg g_s 0 pulse(0 {vdd} 5n 1n 1n {tph} 1u)
 Rg g_s g 50
 Vgb gb_s 0 pulse({vdd} 0 5n 1n 1n {tph} 1u)
 Rgb gb_s gb 50
-* gate loads that the phase lines see elsewhere
+* phase line loads
 Cg g 0 0.5p
 Cgb gb 0 0.5p
+
 * bootstrapped input switch
 V1a s1a 0 0.4
 R1a s1a i1a 100
@@ -28,7 +28,8 @@ V1d s1d 0 1.2
 R1d s1d i1d 100
 XB1d i1d o1d g gb vdd 0 bootsw
 C1d o1d 0 2.25p
-* ---- lvt nfet VCM reset, as in int1 (W=4, 2 fingers)
+
+* lvt nfet VCM switch, as in int1
 V2a s2a 0 0.4
 R2a s2a i2a 10
 XM2a i2a g o2a 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=0.87 pd=5.16 ps=7.74
@@ -45,7 +46,8 @@ V2d s2d 0 1.2
 R2d s2d i2d 10
 XM2d i2d g o2d 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=0.87 pd=5.16 ps=7.74
 C2d o2d 0 2.25p
-* ---- lvt transmission gate of Cs2, as in int2
+
+* lvt transmission gate, as in int2
 V3a s3a 0 0.4
 R3a s3a i3a 1k
 XN3a i3a g o3a 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -66,7 +68,8 @@ R3d s3d i3d 1k
 XN3d i3d g o3d 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP3d i3d gb o3d vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 C3d o3d 0 0.375p
-* ---- plain nfet of the top plates (W=8, 4 fingers)
+
+* top-plate nfet, as in int1
 V4a s4a 0 0.4
 R4a s4a i4a 10
 XM4a i4a g o4a 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
@@ -87,7 +90,8 @@ V4e s4e 0 0.35
 R4e s4e i4e 10
 XM4e i4e g o4e 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
 C4e o4e 0 5.7p
-* ---- dac_switch: phase 2 with sel = 1 (botp to VREFP, botn to VREFN), and phase 1 (VCM)
+
+* dac_switch, selected in phase 2 (XD2) and in phase 1 (XD1)
 Vrp rp_s 0 1.2
 Rrp rp_s rp 10
 Vrn rn_s 0 0.4
@@ -103,12 +107,17 @@ C2n d2n 0 0.6p
 XD1 sel g gb lo hi rp rn cm d1p d1n vdd 0 dac_switch
 C1p d1p 0 0.6p
 C1n d1n 0 0.6p
+
+* Each load starts away from its final level, and each source has the impedance it has in
+* the modulator.
 .ic v(o1a)=0.8 v(o1b)=0.4 v(o1c)=0.5 v(o1d)=0.8 v(o2a)=0.8 v(o2b)=0.4 v(o2c)=0.5 v(o2d)=0.8
 .ic v(o3a)=0.8 v(o3b)=0.4 v(o3c)=0.5 v(o3d)=0.8 v(o4a)=0.8 v(o4b)=0.4 v(o4c)=0.5 v(o4d)=0.8 v(o4e)=0.75
 .ic v(d2p)=0.8 v(d2n)=0.8 v(d1p)=0.4 v(d1n)=1.2
 .control
 set num_threads=1
 tran 0.1n 500n
+
+* levels at the end of the closed phase
 meas tran v1a find v(o1a) at=376n
 meas tran v1b find v(o1b) at=376n
 meas tran v1c find v(o1c) at=376n
@@ -133,6 +142,8 @@ meas tran vd1n find v(d1n) at=376n
 meas tran vrpx find v(rp) at=376n
 meas tran vrnx find v(rn) at=376n
 meas tran vcmx find v(cm) at=376n
+
+* errors in ppm of full scale
 let e = 1e6/0.8
 let x_bootsw_0v4 = abs(v1a-0.4)*e
 echo "bootsw_0v4_err_ppm = $&x_bootsw_0v4"
@@ -176,7 +187,8 @@ let x_dac_vcm_p = abs(vd1p-vcmx)*e
 echo "dac_vcm_p_err_ppm = $&x_dac_vcm_p"
 let x_dac_vcm_n = abs(vd1n-vcmx)*e
 echo "dac_vcm_n_err_ppm = $&x_dac_vcm_n"
-* the worst case of each switch at the levels it passes in the modulator
+
+* worst case at the levels each switch passes in the modulator
 let x_in_use = x_bootsw_0v4
 if x_bootsw_0v8 gt x_in_use
   let x_in_use = x_bootsw_0v8
@@ -214,9 +226,8 @@ end
 echo "in_use_worst_err_ppm = $&x_in_use"
 
 * bootsw terminal voltages
-* Settled values are the worst over the last 70 ns of the closed phase and the last 55 ns of
-* the open phase. Peaks take the whole run, edges included, and vdb is the worse of the two
-* diffusions to the bulk.
+* Settled values are the worst near the end of each phase, and peaks the worst over the whole
+* run with its edges. vdb is the worse of the two diffusions to the bulk.
 let supply = vecmax(v(vdd))
 let closed_window = (time ge 300n)*(time le 370n)
 let open_window = (time ge 440n)*(time le 495n)
@@ -297,7 +308,7 @@ end
 let x_stress = x_stress/supply
 let x_peak = x_peak/supply
 
-* A window outside the run would read zero stress, so the ratios are then left unprinted.
+* The ratios are left unprinted when a window lies outside the run, where it would read zero.
 let windows = mean(closed_window)*mean(open_window)
 if windows gt 0
   echo "boot_stress_ratio = $&x_stress"

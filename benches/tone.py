@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""tone bench: the whole modulator on transistors with a coherent -3 dBFS tone, 1,024 codes."""
+"""tone bench: a coherent tone through the whole modulator on transistors."""
 import os
 import sys
 from pathlib import Path
@@ -10,7 +10,7 @@ import modulator as mod
 from spectrum import tone_figures
 
 SETTLE, RECORD = 64, 1024
-TONE_BIN, BAND_BIN = 3, 16          # 3.75 kHz; the 20 kHz band ends at bin 16
+TONE_BIN, BAND_BIN = 3, 16          # 3.75 kHz tone, band edge at 20 kHz
 AMPLITUDE_DBFS = -3
 NODES = {"o1": ("xdut.o1p", "xdut.o1n"), "o2": ("xdut.o2p", "xdut.o2n"),
          "sum1": ("xdut.xi1.sump", "xdut.xi1.sumn"), "ref": ("vrefp", "vrefn")}

@@ -1,4 +1,4 @@
-# dac_array: the first integrator's MIM unit array (usage: dac_array.py OUT.gds)
+# dac_array: layout of the first integrator's MIM unit array
 import sys
 
 import klayout.db as db
@@ -8,9 +8,9 @@ TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 VIA_SIZE = {VIA1: 0.15, VIA2: 0.2, VIA3: 0.2}
 GRID = 0.005
 
-# unit: the plate runs 0.5 um past capm on the two channel sides, room for the vias that
-# reach it. No narrow metal touches a plate, because the kit's KLayout deck flags any
-# narrow shape joined to metal wider than 3 um.
+# unit
+# No narrow metal touches a plate, because the kit's KLayout deck flags any narrow shape
+# joined to metal wider than 3 um.
 CAP = 8.51
 RIM = 0.2
 TAB = 0.5
@@ -24,16 +24,17 @@ TOP_DY = 1.0
 BOTTOM_DY = -1.0
 WIRE = 0.4
 
-# Top-plate side of a channel, from the plate edge. The met3 jumper landing keeps 1.45 um
-# from the unit's capm, past the 1.34 um that Magic asks of unrelated metal 3. Grounded
-# lanes keep the top-plate lanes off the plates and the p lanes off the n lanes.
+# top-plate side of a channel, from the plate edge
+# The met3 jumper landing keeps farther from the unit's capm than Magic asks of unrelated
+# metal 3. Grounded lanes shield the top-plate lanes from the plates and the p lanes from
+# the n lanes.
 LANDING = (0.95, 1.35)
 LANE0, LANE_PITCH, LANE_WIDTH = 1.75, 0.7, 0.4
 LANES = ["vss", "topp", "ciap", "vss", "cian", "topn"]
 LANES_END = LANE0 + LANE_PITCH * (len(LANES) - 1) + LANE_WIDTH
 SHIELD_GAP = 0.4
 
-# bottom-plate side: met1 tracks under a met4 shield, from the plate edge
+# bottom-plate side of a channel, from the plate edge
 TRACK0, TRACK_PITCH, TRACK_WIDTH = 0.7, 0.4, 0.26
 TRACK_MARGIN = 1.0
 OUTER = 3.0
@@ -163,7 +164,7 @@ def draw(path):
                     drawing.via(VIA3, cx + (i - (VIAS - 1) / 2) * VIA_PITCH, cy + (j - (VIAS - 1) / 2) * VIA_PITCH)
             drawing.box(MET4, cx - PAD / 2, cy - PAD / 2, cx + PAD / 2, cy + PAD / 2)
 
-            # top plate: met4 stub and met3 jumper to its lane (a dummy's stub drops onto its own plate)
+            # top plate, met4 stub and met3 jumper to its lane (a dummy's stub drops onto its plate)
             e, s = edge(c, False)
             ty = cy + TOP_DY
             if kind is None:
@@ -178,7 +179,7 @@ def draw(path):
                 drawing.box(MET3, e + s * LANDING[0], ty - WIRE / 2, lane + s * WIRE / 2, ty + WIRE / 2)
                 drawing.via(VIA3, lane, ty)
 
-            # bottom plate: via2 and met2 stub to its track (a dummy's plate goes up to the shield)
+            # bottom plate, via2 and met2 stub to its track (a dummy's plate goes up to the shield)
             e, s = edge(c, True)
             by = cy + BOTTOM_DY
             if kind is None:
@@ -220,8 +221,8 @@ def draw(path):
         drawing.label(MET3, net, (left + right) / 2, top_bus_y[net])
 
     # Grounded lanes, and one on the centre line, hold the grounded bus between the p and n
-    # buses and reach the rail through met3 above the buses: a narrow met4 lane may not touch
-    # the wide rail.
+    # buses. They reach the rail through met3 above the buses, because a narrow met4 lane may
+    # not touch the wide rail.
     grounded = sorted({snap(lane_x(c, k)) for c in range(COLUMNS) for k, net in enumerate(LANES) if net == "vss"}
                       | {snap((x[half - 1] + PLATE_X + x[half]) / 2)})
     w = TOP_BUS_WIDTH / 2
@@ -233,9 +234,9 @@ def draw(path):
         drawing.box(MET3, xl - WIRE / 2, rail[0] - 0.85, xl + WIRE / 2, rail[0] + 1.0)
         drawing.via(VIA3, xl, rail[0] + 0.6)
 
-    # Over each column's tracks: a met4 shield that reaches over the bottom-side tabs and a met3
-    # shield under it. A grounded met1 track beside the last one takes the lanes' fringe, which
-    # Magic would otherwise put on the outermost track alone.
+    # met4 and met3 shields over each column's tracks
+    # A grounded met1 track beside the last one takes the lanes' fringe, which Magic would
+    # otherwise put on the outermost track alone.
     sheet = (0.3, y[-1] - 0.4)
     shield_top = top_bus_y[TOP_BUSES[0]] - TOP_BUS_WIDTH / 2 - 0.5
     for c in range(COLUMNS):

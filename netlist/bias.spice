@@ -1,7 +1,7 @@
-* bias: bias voltages of the two OTAs from the 10 uA bench current
+* bias: bias voltages of both OTAs from IBIAS
 .subckt bias ibias vbn1 vbp1 vbcn1 vbcp1 vbn2 vbp2 vbcn2 vbcp2 vdd vss
 
-* input diode, the folding sinks' reference
+* input diode, reference of the folding sinks
 XMN0 ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=10 W=22 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16
 
 * PMOS current-source gate
@@ -9,19 +9,19 @@ XMN1 nbp  ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=10 W=22 nf=2 ad=3.19 as=6.
 XMP0 nbp  nbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * NMOS cascode gate
-* The diode is a sink-type device, L = 10 at a few times the sinks' density, so that the sink
-* drains follow the sinks' own Vdsat over process and temperature.
+* The diode is drawn like the sinks at a few times their current density, to make the sink
+* drains track the sinks' Vdsat over process and temperature.
 XMP1 nbcn nbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XMN2 nbcn nbcn  vss vss sky130_fd_pr__nfet_01v8_lvt L=10 W=3.3 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
 
 * PMOS cascode gate
-* The diode is a cascode-type device at the cascodes' L and about ten times their density.
+* The diode is drawn like the cascodes at about ten times their current density.
 XMN3 nbcp ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=10 W=16.5 nf=2 ad=2.392 as=4.785 pd=17.08 ps=34.16
 XMP2 nbcp nbcp  vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=4.3 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
 
 * isolation
-* Each OTA takes every voltage through its own 20 kohm, so that one OTA's CMFB kickback does
-* not reach the other.
+* Each OTA gets a separate resistor on each bias line to keep one OTA's CMFB kickback out of
+* the other.
 XR1 ibias vbn1  vss sky130_fd_pr__res_high_po W=0.35 L=20
 XR2 nbp   vbp1  vss sky130_fd_pr__res_high_po W=0.35 L=20
 XR3 nbcn  vbcn1 vss sky130_fd_pr__res_high_po W=0.35 L=20

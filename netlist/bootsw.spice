@@ -16,16 +16,15 @@ XM3 g x ct ct sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM6 cb g in vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate of XM3
-* XM3's gate follows cb while closed and sits at vdd while open, so no terminal pair of
-* XM3 ever sees more than vdd. XM9 starts the turn-on before g has risen to open XM4.
+* The gate follows cb while closed and sits at vdd while open, which keeps all terminal pairs
+* of XM3 within vdd. XM9 starts the turn-on before g is high enough to open XM4.
 XM4 x g cb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM9 x clk cb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM5 x clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate discharge into clk
-* The source sits on clk rather than vss, so Vds stays at vin while the gate is boosted. XM7
-* is lvt because it only conducts once clk has fallen a threshold below vdd, and until then
-* its Vds grows by the fall of clk.
+* The source sits on clk rather than vss to hold Vds at vin while the gate is boosted. XM7 is
+* lvt because it only conducts once clk is a threshold below vdd, and its Vds grows until then.
 XM7 g vdd clk vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wire loads

@@ -1,10 +1,9 @@
-* flash: 4-bit flash quantizer, two reference ladders and 15 comparators
+* flash: 4-bit flash quantizer
 .subckt flash inp inn vrp vrn vcm p1d p1db p2 p2d p2db clk q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss
 
 * reference ladders
-* Comparator k takes refp from ladder A's tap k and refn from ladder B's tap 16 - k, so each
-* tap serves one comparator input and both taps of a comparator see the same source
-* resistance. A shared tap let one comparator's kick move its partner's threshold.
+* Two ladders give each tap a single comparator input and both inputs of a comparator the
+* same source resistance. A shared tap let one comparator's kick move its partner's threshold.
 XLA vrp vrn ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 ta9 ta10 ta11 ta12 ta13 ta14 ta15 vss ladder
 XLB vrp vrn tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 vss ladder
 
@@ -25,7 +24,7 @@ XC13 inp inn ta13 tb3 vcm p1d p1db p2 p2d p2db clk q13 qb13 vdd vss comparator
 XC14 inp inn ta14 tb2 vcm p1d p1db p2 p2d p2db clk q14 qb14 vdd vss comparator
 XC15 inp inn ta15 tb1 vcm p1d p1db p2 p2d p2db clk q15 qb15 vdd vss comparator
 
-* gate loads, one minimum inverter on each q
+* gate loads, a minimum inverter on each q
 XGP1 g1 q1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGN1 g1 q1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XGP2 g2 q2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,4 +1,4 @@
-* int1: first integrator, Cs and the DAC dumping into Ci1
+* int1: first integrator
 .subckt int1 vinp vinn o1p o1n cpp0 cpp1 cpp2 cpp3 fpp0 fpp1 fpp2 fpp3 fpp4 fpp5 fpp6
 + cpn0 cpn1 cpn2 cpn3 fpn0 fpn1 fpn2 fpn3 fpn4 fpn5 fpn6
 + vcm vcmi p1 p1d p1b p1db p2 p2d p2b p2db rst vbn vbp vbcn vbcp vdd vss

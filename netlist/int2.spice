@@ -1,4 +1,4 @@
-* int2: second integrator with the feed-forward of I1
+* int2: second integrator with feed-forward from I1
 .subckt int2 o1p o1n o2p o2n vcm vcmi p1 p1d p1b p1db p2 p2d p2b p2db rst vbn vbp vbcn vbcp vdd vss
 
 * Cs2
@@ -10,8 +10,8 @@ XCI2P s2p o2p sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 mult=1
 XCI2N s2n o2n sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 mult=1
 
 * Cff, crossed
-* Each side takes the opposite side of I1, so that O2 moves the same way as I1. Wired the
-* other way, the loop's poles leave the unit circle.
+* Each side takes the opposite side of I1 to make O2 move the same way as I1. Wired the other
+* way, the loop's poles leave the unit circle.
 XCFP s2p o1n sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 mult=1
 XCFN s2n o1p sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 mult=1
 
@@ -35,7 +35,7 @@ XSTSN t2n p2 s2n vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 
 XPSP s2p rst vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPSN s2n rst vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads, O2 running along the 15 comparators
+* estimated wire loads, O2 along the flash
 Cw_s2p s2p vss 30f
 Cw_s2n s2n vss 30f
 Cw_o2p o2p vss 100f

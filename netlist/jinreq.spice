@@ -10,9 +10,10 @@ XQ o2p o2n vrefp vrefn vcm p1d p1db p2 p2d p2db latch q1 q2 q3 q4 q5 q6 q7 q8 q9
 XD sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 p1d p1db p2d p2db vrefp vrefn vcm
 + cpp0 cpp1 cpp2 cpp3 fpp0 fpp1 fpp2 fpp3 fpp4 fpp5 fpp6
 + cpn0 cpn1 cpn2 cpn3 fpn0 fpn1 fpn2 fpn3 fpn4 fpn5 fpn6 vdd vss dac
-* ---- logic: jinreq_logic (rtl/) through d_cosim, one input and one output vector
-* (first node of a bracket = MSB): in {rst_n, lclk, therm[14:0]}, out {sel[10:0], y[3:0]};
-* therm[0] is comparator 1, the lowest threshold. Thresholds of the bridges at vdd/2.
+
+* logic through d_cosim
+* vlnggen reorders ports, so the logic takes one input vector and gives one output vector.
+* The first node of a bracket is the MSB.
 .model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 .model toanalog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 .model jinreq_logic d_cosim simulation="$ROOT/build/cosim/jinreq_cosim.so" delay=1n
@@ -22,7 +23,8 @@ ALOGIC [d_rst d_lclk d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4
 + [d_s10 d_s9 d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0 d_y3 d_y2 d_y1 d_y0] jinreq_logic
 ABOUT [d_s10 d_s9 d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0 d_y3 d_y2 d_y1 d_y0]
 + [sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 y3 y2 y1 y0] toanalog
-* estimated wire loads of the select lines (logic to the DAC switch row, about 200 um each)
+
+* estimated wire loads, logic to DAC switches
 Cw_sel0 sel0 vss 10f
 Cw_sel1 sel1 vss 10f
 Cw_sel2 sel2 vss 10f

@@ -1,9 +1,9 @@
-* ladder: 20-segment res_high_po reference string with decoupled taps t1..t15 (t_j = node j + 2)
+* ladder: reference string with decoupled taps
 .subckt ladder vrp vrn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vss
 
-* segments, about 1 kohm each
-* Each tap must recover from the bottom-plate charge step at p1d before the comparators latch,
-* so the string runs at about 40 uA.
+* segments
+* The segments are short, for a string current high enough that each tap recovers from the
+* bottom-plate step at p1d before the comparators latch.
 XR1 vrn n1 vss sky130_fd_pr__res_high_po_2p85 l=7.5
 XR2 n1 n2 vss sky130_fd_pr__res_high_po_2p85 l=7.5
 XR3 n2 t1 vss sky130_fd_pr__res_high_po_2p85 l=7.5
@@ -25,7 +25,7 @@ XR18 t15 n18 vss sky130_fd_pr__res_high_po_2p85 l=7.5
 XR19 n18 n19 vss sky130_fd_pr__res_high_po_2p85 l=7.5
 XR20 n19 vrp vss sky130_fd_pr__res_high_po_2p85 l=7.5
 
-* tap capacitors, 1 pF
+* tap capacitors
 XC1 t1 vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 XC2 t2 vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 XC3 t3 vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4

@@ -9,12 +9,12 @@ XM1  xn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=2 W=240 nf=24 ad=34.8 as=37.
 XM2  xp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=2 W=240 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
 
 * folding sinks
-* They carry the input pair's current as well, so L = 10 keeps their 1/f noise below the pair's.
+* Long sinks keep their 1/f noise below the input pair's, because they carry its current too.
 XM3  xn cmg vss vss sky130_fd_pr__nfet_01v8_lvt L=10 W=150 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5
 XM4  xp cmg vss vss sky130_fd_pr__nfet_01v8_lvt L=10 W=150 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5
 
 * sink gate line
-* Every common-mode loop passes through this resistor, so the bench breaks the CM loop here.
+* The bench breaks the CM loop at this resistor, since all common-mode loops pass through it.
 XRg  cmc cmg vss sky130_fd_pr__res_high_po W=5 L=1
 
 * NMOS cascodes
@@ -44,8 +44,8 @@ XI2P p2b p2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.24
 XI2N p2b p2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CMFB switches, refresh capacitors across the outputs in phase 1
-* A lone lvt nfet does not pass 1.1 V at ss_1v62_m40, so the switches at the outputs and at
-* vcm are transmission gates.
+* The switches at the outputs and at vcm are transmission gates because a lone lvt nfet does
+* not pass 1.1 V at ss_1v62_m40.
 XS1  outp p1  rpt vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS1P outp p1b rpt vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XS3  outn p1  rnt vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -60,8 +60,8 @@ XS6  rpb  p2  vbn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 a
 XS8  rnb  p2  vbn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reset presets
-* Near 90 % of the supply an lvt nfet alone barely passes VCM, so the outputs are preset
-* through transmission gates.
+* The outputs are preset through transmission gates because a lone lvt nfet barely passes
+* VCM while the supply comes up.
 XI3P rstb rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XI3N rstb rst vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPR  cmc  rst  vbn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -5,7 +5,7 @@
 XMT  tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=176 nf=22 ad=25.52 as=27.84 pd=182.4 ps=199
 
 * input pair
-* Short and wide for gm at a small gate capacitance, since O2 must settle into the flash's
+* Short and wide for gm at a small gate capacitance, because O2 must settle into the flash's
 * sampling capacitors within phase 2.
 XM1  xn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=150 nf=16 ad=21.75 as=24.47 pd=154.6 ps=174
 XM2  xp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=150 nf=16 ad=21.75 as=24.47 pd=154.6 ps=174
@@ -15,7 +15,7 @@ XM3  xn cmg vss vss sky130_fd_pr__nfet_01v8_lvt L=10 W=75 nf=5 ad=13.05 as=13.05
 XM4  xp cmg vss vss sky130_fd_pr__nfet_01v8_lvt L=10 W=75 nf=5 ad=13.05 as=13.05 pd=91.74 ps=91.74
 
 * sink gate line
-* Every common-mode loop passes through this resistor, so the bench breaks the CM loop here.
+* The bench breaks the CM loop at this resistor, since all common-mode loops pass through it.
 XRg  cmc cmg vss sky130_fd_pr__res_high_po W=5 L=1
 
 * NMOS cascodes
@@ -60,8 +60,8 @@ XS6  rpb  p1  vbn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 a
 XS8  rnb  p1  vbn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reset presets
-* Near 90 % of the supply an lvt nfet alone barely passes VCM, so the outputs are preset
-* through transmission gates.
+* The outputs are preset through transmission gates because a lone lvt nfet barely passes
+* VCM while the supply comes up.
 XI3P rstb rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XI3N rstb rst vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPR  cmc  rst  vbn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,12 +1,4 @@
-# rtl/cosim.mk: builds the logic for ngspice's d_cosim (included by the top Makefile).
-#
-#   make cosim    ->  build/cosim/jinreq_cosim.so
-#
-# ngspice's vlnggen script runs Verilator on the RTL and links the result with
-# ngspice's d_cosim shim.  It names its output after a *.v source; with only
-# *.sv sources the name comes out empty (".so"), so the one library it leaves
-# in the build folder is renamed here.
-# Run from the repository root; no machine paths, no -march=native.
+# d_cosim library of the logic, built from the repository root
 
 COSIM_DIR  := build/cosim
 COSIM_SO   := $(COSIM_DIR)/jinreq_cosim.so
@@ -18,6 +10,8 @@ NGSPICE    ?= ngspice
 
 cosim: $(COSIM_SO)
 
+# vlnggen names its library after a *.v source and writes a bare ".so" with only
+# *.sv sources, so we rename the one library it leaves.
 $(COSIM_SO): $(COSIM_SRC) rtl/cosim.mk
 	rm -rf $(COSIM_DIR)
 	mkdir -p $(COSIM_DIR)

@@ -1,17 +1,14 @@
-// dwa: data-weighted averaging by a rotate-by-code barrel shifter.
-//
-// K elements on a ring.  Each cycle the code selects the elements
-// pointer .. pointer+code-1 (mod K), and the pointer then moves on by code
-// (mod K), so every element is used equally often and the element mismatch
-// is first-order shaped.  Coarse bank: K = 4, code C = 0..4.  Fine bank:
-// K = 7, code F' = 1..7.
+// dwa: data-weighted averaging of K elements on a ring.
+// Each cycle selects code elements from the pointer on, and the pointer then
+// moves on by code, modulo K. The elements are used equally often, which shapes
+// their mismatch to first order.
 module dwa #(
     parameter int K  = 7,                  // elements
     parameter int CW = $clog2(K + 1),      // code bits, code = 0..K
     parameter int PW = $clog2(K)           // pointer bits, pointer = 0..K-1
 ) (
     input  logic          clk,
-    input  logic          rst_n,           // synchronous, active low: pointer = 0
+    input  logic          rst_n,           // synchronous, active low
     input  logic [CW-1:0] code,            // elements to select this cycle, 0..K
     output logic [K-1:0]  sel              // selected elements (combinational)
 );

@@ -1,13 +1,9 @@
-// jinreq_cosim: jinreq_logic behind one input and one output vector, for
-// ngspice's d_cosim through Verilator (vlnggen).  vlnggen orders the ports
-// its own way, so the wrapper has exactly one vector each way; within a
-// vector d_cosim takes the first node of the instance's bracket as the MSB.
-//
-//   din  = {rst_n, lclk, therm[14:0]}     17 bits: din[16] first in the bracket
-//   dout = {sel[10:0], y[3:0]}            15 bits: dout[14] = sel[10] first
+// jinreq_cosim: jinreq_logic wrapped for ngspice's d_cosim.
+// vlnggen reorders ports, so the wrapper has one input vector and one output
+// vector. d_cosim takes the first node of a bracket as the MSB.
 module jinreq_cosim (
-    input  logic [16:0] din,
-    output logic [14:0] dout
+    input  logic [16:0] din,          // {rst_n, lclk, therm[14:0]}
+    output logic [14:0] dout          // {sel[10:0], y[3:0]}
 );
     logic [10:0] sel;
     logic [3:0]  y;

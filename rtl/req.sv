@@ -1,28 +1,26 @@
 // req: first-order noise-shaped requantizer (ReQ) of the 4-bit quantizer code.
-//
 // After "Dynamic Element Matching Techniques for Delta-Sigma ADCs with Large
-// Internal Quantizers" (thesis, 2004), section 5.1, equations (5.1)-(5.2): the
-// N-bit code is requantized to a coarse code by a digital first-order
-// delta-sigma loop, and the fine code is what the coarse code leaves out, so
-// that the coarse/fine DAC gain mismatch multiplies only a first-order shaped
-// signal.  Here N = 4, N_C = 2, N_F = 2:
+// Internal Quantizers" (thesis, 2004), section 5.1, equations (5.1) and (5.2).
+// A digital first-order delta-sigma loop requantizes Y to a coarse code C, and
+// the fine code is what C leaves out, so the coarse/fine DAC gain mismatch only
+// multiplies a first-order shaped signal. The signed fine code carries the
+// 2^N_F offset of section 5.2, equation (5.12), which the DAC's fourth coarse
+// element (K_C = 4 rather than 2^N_C - 1 = 3) removes.
 //
 //   W    = Y - E[n-1]                       0..18
-//   C    = floor(W/4)                       0..4   (coarse code)
-//   E[n] = 4C - W                           -3..0  (requantization error)
-//   F    = Y - 4C = E[n-1] - E[n]           -3..+3 (signed, N_F + 1 bits)
-//   F'   = F + 4                            1..7   (fine code, offset binary)
+//   C    = floor(W/4)                       0..4
+//   E[n] = 4C - W                           -3..0
+//   F    = Y - 4C = E[n-1] - E[n]           -3..+3
+//   F'   = F + 4                            1..7
 //
-// The state is kept as its magnitude m = -E in 0..3 (a 2-bit register), so
-// W = Y + m[n-1], m[n] = W mod 4 and F' = m[n] - m[n-1] + 4.  The signed fine
-// code adds the 2^N_F offset of section 5.2, equation (5.12); the fourth
-// coarse element of the DAC (K_C = 4, not 2^N_C - 1 = 3) removes it.
+// The state is held as m = -E in a 2-bit register, so W = Y + m[n-1],
+// m[n] = W mod 4 and F' = m[n] - m[n-1] + 4.
 module req (
     input  logic       clk,
-    input  logic       rst_n,       // synchronous, active low: E = 0
+    input  logic       rst_n,       // synchronous, active low
     input  logic [3:0] y,           // quantizer code, 0..15
-    output logic [2:0] c,           // coarse code, 0..4 (this cycle's, combinational)
-    output logic [2:0] fp           // fine code F' = F + 4, 1..7 (combinational)
+    output logic [2:0] c,           // coarse code C, combinational
+    output logic [2:0] fp           // fine code F', combinational
 );
     logic [1:0] m_q;                // -E[n-1], 0..3
     logic [4:0] w;                  // W = Y - E[n-1], 0..18

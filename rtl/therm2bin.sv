@@ -1,8 +1,6 @@
 // therm2bin: flash thermometer code to binary by ones count.
-//
-// The 15 comparator outputs of the flash are counted, not decoded at the
-// 0/1 boundary, so a single bubble (one comparator out of order) moves Y by
-// at most one code instead of by a power of two.
+// The comparator outputs are counted rather than decoded at the 0/1 boundary,
+// so a single bubble moves Y by at most one code instead of a power of two.
 module therm2bin #(
     parameter int N = 15,                 // comparators in the flash
     parameter int W = $clog2(N + 1)       // bits of the count

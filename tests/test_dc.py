@@ -65,7 +65,7 @@ def test_designed_flash_makes_no_decision_error():
 
 
 def test_decision_error_in_steps():
-    # 176 mV gave code 8 (window 0 to 80 mV): 1.2 steps beyond it
+    # 176 mV gave code 8, 1.2 steps above its window
     assert code_error([0.176, 0.10], [8, 9]) == pytest.approx(1.2)
     assert code_error([-0.10, 0.10], [8, 9]) == pytest.approx(1.25)
 

@@ -7,8 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from logic import check, dac_units, read_dump, read_reset_report, rotation  # noqa: E402
 
-# worked by hand from the ReQ and DWA rules: a reset, five cycles, a reset with state to clear,
-# a bubble that counts 8, then a fine bank that wraps
+# worked by hand from the ReQ and DWA rules, with a second reset, a bubble and a fine bank
+# that wraps
 SHORT = (Path(__file__).resolve().parent / "cases" / "logic_short.txt").read_text()
 
 
@@ -76,7 +76,7 @@ def test_rows_before_the_first_reset_are_not_compared():
 
 
 def test_pointer_moved_by_the_signed_fine_code_is_caught():
-    # the planted fault's rule: the fine pointer moves on by F = F' - 4
+    # the planted fault, a fine pointer moving on by F = F' - 4
     error, coarse_pointer, fine_pointer = 0, 0, 0
     rows = ["ramp 0 0000 000 0"]
     for y in [5, 5, 15, 0, 8, 3, 1, 12, 9, 6, 2]:

@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from overload import WINDOW, recovery  # noqa: E402
 
-# a +1/4 FS pattern: codes 9 and 10 with a mean of (2Y - 15)/15 = 1/4 over every 16
+# codes 9 and 10 with a mean of +1/4 FS over each 16
 QUARTER = [9, 10, 9, 9, 10, 9, 10, 9, 9, 10, 9, 10, 9, 9, 10, 9]
 
 

@@ -1,23 +1,17 @@
-jinreq cosim smoke test: jinreq_logic through d_cosim (Verilator), no kit models
-* Run from the repository root after `make cosim`:
-*     ngspice -b tests/cases/cosim_smoke.sp
-* A staircase sets the flash code Y (with one bubble), the logic clock runs at
-* 1.28 MHz, and each cycle prints Y and the element selects after the lclk edge.
-* The deck checks Y against the code applied and the DAC value of the selects,
-* 2(4C + F') - 23, against 2Y - 15, and prints "Error:" on any difference.
+cosim smoke test: jinreq_logic through d_cosim, no kit models
+* Run from the repository root after make cosim, since the library path is relative.
 
 .param vdd=1.8 tclk=781.25n
 
 vdd vdd 0 {vdd}
 
-* reset held low for the first two lclk edges: the code and selects follow the flash
+* reset for the first two lclk edges
 vrst rst_a 0 pwl(0 0 1.2u 0 1.201u {vdd})
 
-* logic clock: rises 50 ns into each period (as lclk does after latch), 1 ns edges
+* logic clock
 vclk lclk_a 0 pulse(0 {vdd} 50n 1n 1n 380n {tclk})
 
-* code staircase: one level each period, changed 10 ns into the period
-* codes after reset: 15 7 8 3 12 9 1 14 5 10 6; the 9 carries a bubble and counts 8
+* code staircase, one level a period
 vlvl lvl 0 pwl(0 0
 + 1.5725u 0  1.5735u 15
 + 2.3538u 15 2.3548u 7
@@ -30,10 +24,10 @@ vlvl lvl 0 pwl(0 0
 + 7.8225u 14 7.8235u 5
 + 8.6038u 5  8.6048u 10
 + 9.385u 10  9.386u 6)
-* bubble: while vbub is high, comparator 7 (therm[6]) reads 0 although Y = 9
+* bubble on comparator 7 (therm[6]) during the 9, which then counts as 8
 vbub bub 0 pwl(0 0 5.4788u 0 5.4798u 1 6.26u 1 6.261u 0)
 
-* thermometer: therm[k] high when the level is above k + 0.5
+* thermometer from the level
 .subckt tbit lvl bub out k=0 b=0
 bt out 0 v = {vdd} * ((v(lvl) > {k} + 0.5) && !((v(bub) > 0.5) && {b}))
 .ends
@@ -53,20 +47,21 @@ xt12 lvl bub th12 tbit k=12
 xt13 lvl bub th13 tbit k=13
 xt14 lvl bub th14 tbit k=14
 
-* analog to digital at vdd/2; digital to analog 0/vdd with 1 ns edges
+* bridges
 .model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 .model toanalog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 
 abin [rst_a lclk_a th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0]
 +    [rst_n lclk t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0] tologic
 
-* the logic: din = {rst_n, lclk, therm[14:0]}, dout = {sel[10:0], y[3:0]}, MSB first
+* the logic, MSB first in each bracket
 .model jinreq_logic d_cosim simulation="build/cosim/jinreq_cosim.so" delay=1n
 alogic [rst_n lclk t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0]
 +      [s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 y3 y2 y1 y0] jinreq_logic
 
 about [s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 y3 y2 y1 y0]
 +     [sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 ya3 ya2 ya1 ya0] toanalog
+
 * a light load in place of the select drivers
 .subckt ld n
 c1 n 0 5f
@@ -94,7 +89,7 @@ tran 1n 10.2u
 let tclk = 781.25e-9
 let nerr = 0
 let k = 0
-* the ones count at the lclk edge of period k (k = 0, 1 in reset): the bubbled 9 counts 8
+* Y and the DAC value at each lclk edge, two reset cycles first
 compose want values 0 0 15 7 8 3 12 8 1 14 5 10 6
 while k lt 13
   let ts = 50e-9 + k * tclk + 20e-9
