@@ -13,6 +13,7 @@
 #   make model-sndr CORNER=ss_1v62_m40 AMP=-3dBFS   the model's SNDR at one corner, nominal devices
 #   make budget     the error budget at each corner, from the model runs of the last make test
 #   make datasheet  doc/datasheet.md and its plots, from the last make test
+#   make flow       the logic through the stock OpenROAD flow, timed at slow and fast
 SHELL    := bash
 PYTHON_EXE ?= python3
 CONFIG   := signoff/jinreq.toml
@@ -25,7 +26,7 @@ AMP      ?= -3dBFS
 # the d_cosim library of the logic: build/cosim/jinreq_cosim.so
 include rtl/cosim.mk
 
-.PHONY: all build dac-gds typ extract corners bench tone overload model-sndr budget datasheet test clean \
+.PHONY: all build dac-gds typ extract corners bench tone overload model-sndr budget datasheet flow test clean \
         $(addprefix corner-,$(CORNERS))
 
 all: build
@@ -62,6 +63,10 @@ model-sndr: build
 
 budget:
 	python3 sweeps/budget.py build/signoff/jinreq
+
+# the logic's stock OpenROAD flow and its timing at the slow and fast corners, a few minutes
+flow:
+	signoff sim $(CONFIG) flow --corner tt_1v80_27 --out build/flow
 
 datasheet: build
 	python3 sweeps/datasheet.py build/signoff doc

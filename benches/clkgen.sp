@@ -1,4 +1,4 @@
-clkgen check: phases, non-overlap, early phases, comparator and logic clocks
+clkgen check: phases, non-overlap, early phases, comparator and logic clocks, the logic's window
 * CLK at 1.28 MHz, 50% duty, 1 ns edges, through 50 ohm; 0.5 pF on every output, and the
 * flash's pfet gates on top of it on p1db (1.26 pF) and p2db (0.63 pF).
 * Times are taken at vdd/2 in the third clock period (the first two settle).
@@ -6,7 +6,10 @@ clkgen check: phases, non-overlap, early phases, comparator and logic clocks
 *   early_1_ns        p1 falls  -> p1d falls      early_2_ns        p2 falls  -> p2d falls
 *   latch_delay_ns    p1 rises  -> latch rises    lclk_delay_ns     latch rises -> lclk rises
 *   latch_after_p1d_ns  p1d rises -> latch rises (the ladder taps' recovery time)
-*   sel_margin_ns     time left before phase 2 once lclk + 100 ns of logic have passed
+*   sel_margin_ns     time left before phase 2 once lclk, 10 ns of registers and route and
+*                     20 ns of DAC drivers have passed
+*   decision_ns       latch rises -> q of a comparator at 0.1 step overdrive, the slower way
+*   logic_window_ns   q decided -> lclk rises, the shorter of the rising and the falling q
 *   skew_max_ns       worst |complement - phase| at either edge
 *   edge_max_ns       worst 10-90% edge of the ten outputs
 *   idd_ua            mean supply current over one period
@@ -30,10 +33,37 @@ cp2db p2db 0 1.13p
 clatch latch 0 0.5p
 clclk lclk 0 0.5p
 
+* one of the flash's comparators on this clkgen's phases and latch, wired as in the flash,
+* its input 4 mV (0.1 ladder step) below the threshold, above it for the measured period's
+* decision and below again for the next; the input moves in phase 1, after each decision.
+* Its own supply keeps its current out of idd_ua.
+Vvddc vddc 0 {vdd}
+.param tsw1={100.5n + 781.25n + 200n} tsw2={100.5n + 2 * 781.25n + 200n}
+Vinp inp_s 0 pwl(0 0.798 {tsw1} 0.798 {tsw1 + 1n} 0.802 {tsw2} 0.802 {tsw2 + 1n} 0.798)
+Rinp inp_s inp 1k
+Vinn inn_s 0 pwl(0 0.802 {tsw1} 0.802 {tsw1 + 1n} 0.798 {tsw2} 0.798 {tsw2 + 1n} 0.802)
+Rinn inn_s inn 1k
+Cw_inp inp 0 20f
+Cw_inn inn 0 20f
+Vcm vcm_s 0 0.8
+Rcm vcm_s vcm 10
+Ccm vcm 0 1n
+Vrefp refp_s 0 0.8
+Rrefp refp_s refp 5k
+Crefp refp 0 1p
+Vrefn refn_s 0 0.8
+Rrefn refn_s refn 5k
+Crefn refn 0 1p
+xcomp inp inn refp refn vcm p1d p1db p2 p2d p2db latch q qb vddc 0 comparator
+XGP g q vddc vddc sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGN g q 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 ad=0.19 as=0.19 pd=1.88 ps=1.88
+Cw_q q 0 10f
+Cw_qb qb 0 2f
+
 .control
 set num_threads=1
-save v(vdd) v(clk) v(p1) v(p1d) v(p1b) v(p1db) v(p2) v(p2d) v(p2b) v(p2db) v(latch) v(lclk) i(vdd)
-tran 0.1n 2.5u
+save v(vdd) v(clk) v(p1) v(p1d) v(p1b) v(p1db) v(p2) v(p2d) v(p2b) v(p2db) v(latch) v(lclk) i(vdd) v(q)
+tran 0.1n 2.65u
 let vh = 0.5 * v(vdd)[0]
 let vlo = 0.1 * v(vdd)[0]
 let vhi = 0.9 * v(vdd)[0]
@@ -125,8 +155,24 @@ let latch_delay_ns = (lar - p1r) * 1e9
 let latch_after_p1d_ns = (lar - p1dr) * 1e9
 let lclk_delay_ns = (lkr - lar) * 1e9
 let latch_fall_ns = (laf - p1df) * 1e9
-let sel_margin_ns = (p2r - lkr) * 1e9 - 100
+let sel_margin_ns = (p2r - lkr) * 1e9 - 10 - 20
 let idd_ua = abs(iavg) * 1e6
+
+* the logic's window: q rises in the measured period and falls in the next
+let wc = wa + per
+let qr = -1
+let qf = -1
+let lar2 = -1
+let lkr2 = -1
+meas tran qr when v(q)=$&vh rise=1 td=$&lar
+meas tran lar2 when v(latch)=$&vh rise=1 td=$&wc
+meas tran lkr2 when v(lclk)=$&vh rise=1 td=$&wc
+meas tran qf when v(q)=$&vh fall=1 td=$&lar2
+if qr lt lar or qr gt lar + 50e-9 or lar2 lt 0 or lkr2 lt 0 or qf lt lar2 or qf gt lar2 + 50e-9
+  echo "Error: the comparator's decisions at 0.1 step overdrive were not found"
+end
+let decision_ns = max(qr - lar, qf - lar2) * 1e9
+let logic_window_ns = min(lkr - qr, lkr2 - qf) * 1e9
 let sk = vector(8)
 let sk[0] = abs(p1bf - p1r)
 let sk[1] = abs(p1br - p1f)
@@ -165,6 +211,8 @@ echo "latch_after_p1d_ns = $&latch_after_p1d_ns"
 echo "latch_fall_ns = $&latch_fall_ns"
 echo "lclk_delay_ns = $&lclk_delay_ns"
 echo "sel_margin_ns = $&sel_margin_ns"
+echo "decision_ns = $&decision_ns"
+echo "logic_window_ns = $&logic_window_ns"
 echo "skew_max_ns = $&skew_max_ns"
 echo "edge_max_ns = $&edge_max_ns"
 echo "idd_ua = $&idd_ua"

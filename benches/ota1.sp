@@ -1,6 +1,7 @@
 ota1 bench: first-integrator OTA in its integrator networks
 * Three copies of ota1 share the bias cell, the references and the clocks. xa is open loop
 * with the phase-2 load, xb sits in the phase-1 feedback network and xc in the phase-2 one.
+* Cs2 samples I1 in phase 1 and has its bottom plate on VCM in phase 2, so only xb carries it.
 *
 * Each CMFB node cmc reaches a bench source through 1e6 H, a short at DC and open above 1 Hz.
 * The source copies the relation that the SC CMFB keeps in steady state,
@@ -44,14 +45,16 @@ Vq2 q2s 0 pulse({vdd} 0 370n 1n 1n 409.25n {T})
 Rq2 q2s q2 50
 
 * xa: open loop, phase-2 load
+* Bsw adds 100 uV x sinh(u) to the input for the gain sweep, 6 uV steps near zero growing
+* to 37 mV, so that one DC sweep of 221 points resolves both the linear range and the clipping.
 Vid  ais vcmi dc 0 ac 0
-Rida ais aip 10
+Vsw  usw 0 dc 0
+Bsw  asw ais v=1e-4*sinh(v(usw))
+Rida asw aip 10
 Rina vcmi ain 10
 Xa aip ain aop aon vcm p1 p2 0 vbn1 vbp1 vbcn1 vbcp1 vdd 0 ota1
-Ca_s2p aop 0 0.375p     $ Cs2
 Ca_ffp aop 0 0.75p      $ Cff
 Ca_wp  aop 0 0.1p       $ estimated wire load
-Ca_s2n aon 0 0.375p
 Ca_ffn aon 0 0.75p
 Ca_wn  aon 0 0.1p
 Ca_ip  aop asp 2.25p    $ Ci1
@@ -89,7 +92,9 @@ Vb_h  bh  bh0 dc {cmc0}
 Lb_h  xb.cmc bh 1e6
 
 * xc: phase-2 network
-Xc cip cin cop con vcm p1 p2 0 vbn1 vbp1 vbcn1 vbcp1 vddc 0 ota1
+* Vnc at the OTA's input gives the closed loop's noise transfer.
+Xc cinp cin cop con vcm p1 p2 0 vbn1 vbp1 vbcn1 vbcp1 vddc 0 ota1
+Vnc cinp cip dc 0 ac 0
 Vtcp ncop cop dc 0 ac 0
 Vtcn ncon con dc 0 ac 0
 Itcp 0 cop dc 0 ac 0
@@ -111,10 +116,8 @@ Cc_pp cip 0 0.2p        $ summing node parasitic
 Cc_pn cin 0 0.2p
 Lc_p  cip vcmi 1e6
 Lc_n  cin vcmi 1e6
-Cc_s2p ncop 0 0.375p    $ Cs2 dumping
 Cc_ffp ncop 0 0.75p     $ Cff
 Cc_wp  ncop 0 0.1p      $ estimated wire load
-Cc_s2n ncon 0 0.375p
 Cc_ffn ncon 0 0.75p
 Cc_wn  ncon 0 0.1p
 Icvc xc.cmc xc.cmg dc 0 ac 0
@@ -311,6 +314,37 @@ echo "sat_worst_device: $sat_device at $sat_point"
 alter @vid[dc] = 0
 alter @vid[acmag] = 0
 
+* differential DC gain of xa against its output, CMFB hold in place, -1.2 to 1.2 V in 0.1 V
+* steps wherever the sweep reaches
+dc vsw -6.6 6.6 0.06
+let vod_s = v(aop)-v(aon)
+let gain_s = deriv(vod_s)/deriv(v(aip)-v(ain))
+let gain_s_db = db(gain_s)
+let reach_lo = minimum(vod_s)
+let reach_hi = maximum(vod_s)
+let k = 0
+let level_index = 0
+while level_index le 24
+  let level = (level_index-12)/10
+  if level ge reach_lo
+    if level le reach_hi
+      meas dc gain_k find gain_s_db when vod_s=$&level
+      set ks = "$&k"
+      echo "sweep{$ks}_vod_v = $&level"
+      echo "sweep{$ks}_gain_db = $&gain_k"
+      let k = k + 1
+    end
+  end
+  let level_index = level_index + 1
+end
+echo "sweep_points = $&k"
+echo "sweep_reach_lo_v = $&reach_lo"
+echo "sweep_reach_hi_v = $&reach_hi"
+let gain_s_min = minimum(gain_s)
+if gain_s_min le 0
+  echo "Error: the swept output of xa is not monotonic in its input"
+end
+
 * Tian, DM: series sources driven +1/-1 at the pins of xb and xc
 alter @vtbp[acmag] = 1
 alter @vtbn[acmag] = 1
@@ -415,5 +449,44 @@ let noise_th_uv = 1e6*sqrt(inoise_total^2-n1f2)
 echo "noise_1f_uv = $&noise_1f_uv"
 echo "noise_th_uv = $&noise_th_uv"
 echo "noise_tot_uv = $&noise_tot_uv"
+
+* white input noise density of xa at 1 MHz, with 100 kHz and 10 MHz beside it for flatness
+* Each is the total over a 2 % band about its frequency, which the current plot holds.
+noise v(aop,aon) vid lin 3 0.99e6 1.01e6 1
+let noise_white_nv = 1e9*inoise_total/sqrt(2e4)
+echo "noise_white_nv = $&noise_white_nv"
+noise v(aop,aon) vid lin 3 99e3 101e3 1
+let noise_100k_nv = 1e9*inoise_total/sqrt(2e3)
+echo "noise_100k_nv = $&noise_100k_nv"
+noise v(aop,aon) vid lin 3 9.9e6 10.1e6 1
+let noise_10m_nv = 1e9*inoise_total/sqrt(2e5)
+echo "noise_10m_nv = $&noise_10m_nv"
+alter @vid[acmag] = 0
+
+* noise bandwidth of xc, from a source at its input to its differential output
+* The rectangle below the first point adds the band from DC. The integral stops at 1 GHz:
+* above about 100 MHz the transfer is the input devices' capacitive feedthrough, which rises
+* again and which the OTA's own noise does not follow.
+alter @vnc[acmag] = 1
+ac dec 50 1k 1g
+let hn2 = mag(v(cop)-v(con))^2
+let fn = real(frequency)
+let top = length(fn)-1
+let below = hn2[0,top-1]
+let above = hn2[1,top]
+let f_below = fn[0,top-1]
+let f_above = fn[1,top]
+let strips = 0.5*(below+above)*(f_above-f_below)
+let noise_area = mean(strips)*length(strips) + fn[0]*hn2[0]
+let noise_gain = sqrt(hn2[0])
+let noise_bw_mhz = noise_area/hn2[0]/1e6
+echo "noise_gain = $&noise_gain"
+echo "noise_bw_mhz = $&noise_bw_mhz"
+foreach at 1e6 1e7 1e8 9.9e8
+  meas ac h_at find hn2 at=$at
+  let h_rel = sqrt(h_at/hn2[0])
+  echo "noise transfer at $at Hz: $&h_rel of its value at DC"
+end
+alter @vnc[acmag] = 0
 .endc
 .end

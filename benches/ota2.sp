@@ -1,11 +1,13 @@
 ota2 bench: second-integrator OTA in its integrator networks
-* Four copies of ota2 share the bias cell, the references and the clocks. xa is open loop
-* with the phase-2 load, xb sits in the phase-1 feedback network and xc in the phase-2 one.
-* xd is a second phase-2 network that takes a full-scale step for the settling figure.
+* Five copies of ota2 share the bias cell, the references and the clocks. xa is open loop
+* with the phase-2 load, xb sits in the phase-1 feedback network and xc and xe in the phase-2
+* one. xd is a second phase-2 network that takes a full-scale step for the settling figure.
 *
 * In phase 2 each side of O2 carries the 15 comparator sampling capacitors with their
-* bottom-plate parasitics and switch junctions, 1.6 to 2.3 pF. The phase-2 margin is taken
-* at 1.6 pF and GBW and settling at 2.3 pF, the worse end for each. In phase 1 the
+* switch junctions, 1.69 to 2.36 pF over the corners and O2's swing (the flash alone, phases
+* frozen). xa and xe carry the product's load, the kit's capacitors with 0.5 pF of junctions
+* and wire, so that it follows the corner. The margin case xc carries 1.6 pF, lighter than
+* the product anywhere, and the settling case xd 2.3 pF, heavier. In phase 1 the
 * comparators are disconnected and only their switch junctions remain.
 *
 * Each CMFB node cmc reaches a bench source through 1e6 H, a short at DC and open above 1 Hz.
@@ -50,13 +52,19 @@ Vq2 q2s 0 pulse({vdd} 0 370n 1n 1n 409.25n {T})
 Rq2 q2s q2 50
 
 * xa: open loop, phase-2 load
+* Bsw adds 100 uV x sinh(u) to the input for the gain sweep, 6 uV steps near zero growing
+* to 37 mV, so that one DC sweep of 221 points resolves both the linear range and the clipping.
 Vid  ais vcmi dc 0 ac 0
-Rida ais aip 10
+Vsw  usw 0 dc 0
+Bsw  asw ais v=1e-4*sinh(v(usw))
+Rida asw aip 10
 Rina vcmi ain 10
 Xa aip ain aop aon vcm p1 p2 0 vbn2 vbp2 vbcn2 vbcp2 vdd 0 ota2
-Ca_qp  aop 0 2.3p       $ flash in phase 2
+XCa_qp aop 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 m=15   $ flash in phase 2
+Ca_jp  aop 0 0.5p
 Ca_wp  aop 0 0.1p       $ estimated wire load
-Ca_qn  aon 0 2.3p
+XCa_qn aon 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 m=15
+Ca_jn  aon 0 0.5p
 Ca_wn  aon 0 0.1p
 Ca_ip  aop asp 0.5p     $ Ci2
 Ca_in  aon asn 0.5p
@@ -92,7 +100,7 @@ Bb_h  bh0 0 v=v(vbn2)+0.5*(v(bop)+v(bon))-v(vcm)
 Vb_h  bh  bh0 dc {cmc0}
 Lb_h  xb.cmc bh 1e6
 
-* xc: phase-2 network
+* xc: phase-2 network, the margin case
 Xc cip cin cop con vcm p1 p2 0 vbn2 vbp2 vbcn2 vbcp2 vddc 0 ota2
 Vtcp ncop cop dc 0 ac 0
 Vtcn ncon con dc 0 ac 0
@@ -115,7 +123,7 @@ Cc_pp cip 0 0.1p        $ summing node parasitic
 Cc_pn cin 0 0.1p
 Lc_p  cip vcmi 1e6
 Lc_n  cin vcmi 1e6
-Cc_qp  ncop 0 1.6p      $ flash in phase 2
+Cc_qp  ncop 0 1.6p      $ flash in phase 2, margin case
 Cc_wp  ncop 0 0.1p      $ estimated wire load
 Cc_qn  ncon 0 1.6p
 Cc_wn  ncon 0 0.1p
@@ -152,6 +160,30 @@ Bd_h  dh0 0 v=v(vbn2)+0.5*(v(dop)+v(don))-v(vcm)
 Vd_h  dh  dh0 dc 0
 Ld_h  xd.cmc dh 1e6
 
+* xe: phase-2 network with the product's load
+* Vne at the OTA's input gives the closed loop's noise transfer.
+Xe einp ein eop eon vcm p1 p2 0 vbn2 vbp2 vbcn2 vbcp2 vdd 0 ota2
+Vne einp eip dc 0 ac 0
+Ce_ip eop ein 0.5p      $ Ci2
+Ce_in eon eip 0.5p
+Ce_sp eip 0 0.375p      $ Cs2 dumping
+Ce_sn ein 0 0.375p
+Ce_fp eip 0 0.75p       $ Cff, its far plate on OTA1's output
+Ce_fn ein 0 0.75p
+Ce_pp eip 0 0.1p        $ summing node parasitic
+Ce_pn ein 0 0.1p
+Le_p  eip vcmi 1e6
+Le_n  ein vcmi 1e6
+XCe_qp eop 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 m=15   $ flash in phase 2
+Ce_jp  eop 0 0.5p
+Ce_wp  eop 0 0.1p       $ estimated wire load
+XCe_qn eon 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 m=15
+Ce_jn  eon 0 0.5p
+Ce_wn  eon 0 0.1p
+Be_h  eh0 0 v=v(vbn2)+0.5*(v(eop)+v(eon))-v(vcm)
+Ve_h  eh  eh0 dc {cmc0}
+Le_h  xe.cmc eh 1e6
+
 * copy of the sink gate line resistor, to know R for the Norton source
 XRr rr 0 0 sky130_fd_pr__res_high_po W=5 L=1
 Irr 0 rr dc 100u
@@ -164,6 +196,9 @@ tran 0.5n 8177.5n 0 1n
 let vocm_ta = 0.5*(v(aop)+v(aon))
 let vocm_tb = 0.5*(v(bop)+v(bon))
 let vocm_tc = 0.5*(v(cop)+v(con))
+let vocm_te = 0.5*(v(eop)+v(eon))
+meas tran cme find v(xe.cmc) at=8177.5n
+meas tran oce find vocm_te at=8177.5n
 meas tran cma find v(xa.cmc) at=8177.5n
 meas tran cmc find v(xc.cmc) at=8177.5n
 meas tran cmb find v(xb.cmc) at=7796.25n
@@ -180,7 +215,7 @@ meas tran vodc find vod_c at=8177.5n
 meas tran ocb_prev find vocm_tb at=7015n
 meas tran idd_tran avg i(vddc) from=7031.25n to=7812.5n
 let cmfb_drift_mv = 1000*max(abs(occ-occ_prev), abs(ocb-ocb_prev))
-let vocm_tran_err_mv = 1000*max(max(abs(oca-vcma), abs(ocb-vcmb)), abs(occ-vcma))
+let vocm_tran_err_mv = 1000*max(max(max(abs(oca-vcma), abs(ocb-vcmb)), abs(occ-vcma)), abs(oce-vcma))
 let idd_ua = -1e6*idd_tran
 echo "cmfb_drift_mv = $&cmfb_drift_mv"
 echo "vocm_tran_err_mv = $&vocm_tran_err_mv"
@@ -203,12 +238,14 @@ echo "o2_settle_uv = $&o2_settle_uv"
 let dha = (cma-vbna)-(oca-vcma)
 let dhb = (cmb-vbnb)-(ocb-vcmb)
 let dhc = (cmc-vbna)-(occ-vcma)
+let dhe = (cme-vbna)-(oce-vcma)
 let vddv = v(vdd)[0]
 
 * DC at the settled state, phases frozen
 alter @va_h[dc] = $&dha
 alter @vb_h[dc] = $&dhb
 alter @vc_h[dc] = $&dhc
+alter @ve_h[dc] = $&dhe
 alter @vp1[pulse] = [ 0 0 0 1n 1n 1u 2u ]
 alter @vp2[pulse] = [ $&vddv $&vddv 0 1n 1n 1u 2u ]
 alter @vq1[pulse] = [ $&vddv $&vddv 0 1n 1n 1u 2u ]
@@ -220,8 +257,9 @@ let vcm_op = v(vcm)
 let vocm_a = (v(aop)+v(aon))/2
 let vocm_b = (v(bop)+v(bon))/2
 let vocm_c = (v(cop)+v(con))/2
+let vocm_e = (v(eop)+v(eon))/2
 let vocm_v = vocm_c
-let vocm_err_mv = 1000*max(max(abs(vocm_a-vcm_op), abs(vocm_b-vcm_op)), abs(vocm_c-vcm_op))
+let vocm_err_mv = 1000*max(max(max(abs(vocm_a-vcm_op), abs(vocm_b-vcm_op)), abs(vocm_c-vcm_op)), abs(vocm_e-vcm_op))
 echo "vocm_v = $&vocm_v"
 echo "vocm_err_mv = $&vocm_err_mv"
 if vocm_err_mv > 50
@@ -350,6 +388,37 @@ echo "sat_worst_device: $sat_device at $sat_point"
 alter @vid[dc] = 0
 alter @vid[acmag] = 0
 
+* differential DC gain of xa against its output, CMFB hold in place, -1.2 to 1.2 V in 0.1 V
+* steps wherever the sweep reaches
+dc vsw -6.6 6.6 0.06
+let vod_s = v(aop)-v(aon)
+let gain_s = deriv(vod_s)/deriv(v(aip)-v(ain))
+let gain_s_db = db(gain_s)
+let reach_lo = minimum(vod_s)
+let reach_hi = maximum(vod_s)
+let k = 0
+let level_index = 0
+while level_index le 24
+  let level = (level_index-12)/10
+  if level ge reach_lo
+    if level le reach_hi
+      meas dc gain_k find gain_s_db when vod_s=$&level
+      set ks = "$&k"
+      echo "sweep{$ks}_vod_v = $&level"
+      echo "sweep{$ks}_gain_db = $&gain_k"
+      let k = k + 1
+    end
+  end
+  let level_index = level_index + 1
+end
+echo "sweep_points = $&k"
+echo "sweep_reach_lo_v = $&reach_lo"
+echo "sweep_reach_hi_v = $&reach_hi"
+let gain_s_min = minimum(gain_s)
+if gain_s_min le 0
+  echo "Error: the swept output of xa is not monotonic in its input"
+end
+
 * Tian, DM: series sources driven +1/-1 at the pins of xb and xc
 alter @vtbp[acmag] = 1
 alter @vtbn[acmag] = 1
@@ -454,5 +523,44 @@ let noise_th_uv = 1e6*sqrt(inoise_total^2-n1f2)
 echo "noise_1f_uv = $&noise_1f_uv"
 echo "noise_th_uv = $&noise_th_uv"
 echo "noise_tot_uv = $&noise_tot_uv"
+
+* white input noise density of xa at 1 MHz, with 100 kHz and 10 MHz beside it for flatness
+* Each is the total over a 2 % band about its frequency, which the current plot holds.
+noise v(aop,aon) vid lin 3 0.99e6 1.01e6 1
+let noise_white_nv = 1e9*inoise_total/sqrt(2e4)
+echo "noise_white_nv = $&noise_white_nv"
+noise v(aop,aon) vid lin 3 99e3 101e3 1
+let noise_100k_nv = 1e9*inoise_total/sqrt(2e3)
+echo "noise_100k_nv = $&noise_100k_nv"
+noise v(aop,aon) vid lin 3 9.9e6 10.1e6 1
+let noise_10m_nv = 1e9*inoise_total/sqrt(2e5)
+echo "noise_10m_nv = $&noise_10m_nv"
+alter @vid[acmag] = 0
+
+* noise bandwidth of xe, from a source at its input to its differential output
+* The rectangle below the first point adds the band from DC. The integral stops at 1 GHz:
+* above about 100 MHz the transfer is the input devices' capacitive feedthrough, which rises
+* again and which the OTA's own noise does not follow.
+alter @vne[acmag] = 1
+ac dec 50 1k 1g
+let hn2 = mag(v(eop)-v(eon))^2
+let fn = real(frequency)
+let top = length(fn)-1
+let below = hn2[0,top-1]
+let above = hn2[1,top]
+let f_below = fn[0,top-1]
+let f_above = fn[1,top]
+let strips = 0.5*(below+above)*(f_above-f_below)
+let noise_area = mean(strips)*length(strips) + fn[0]*hn2[0]
+let noise_gain = sqrt(hn2[0])
+let noise_bw_mhz = noise_area/hn2[0]/1e6
+echo "noise_gain = $&noise_gain"
+echo "noise_bw_mhz = $&noise_bw_mhz"
+foreach at 1e6 1e7 1e8 9.9e8
+  meas ac h_at find hn2 at=$at
+  let h_rel = sqrt(h_at/hn2[0])
+  echo "noise transfer at $at Hz: $&h_rel of its value at DC"
+end
+alter @vne[acmag] = 0
 .endc
 .end
