@@ -72,8 +72,8 @@ def main():
     if "--cycles" in sys.argv:
         CYCLES = int(sys.argv[sys.argv.index("--cycles") + 1])
         KEPT = CYCLES * 3 // 4
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    folder = Path(mod.setting("SIGNOFF_DIR"))
+    vdd = float(mod.setting("SIGNOFF_VDD"))
     first, stop = mod.T0 + (CYCLES - KEPT) * mod.T, mod.T0 + CYCLES * mod.T
     inputs = mod.dc_input(XIN)
     saves = " ".join(["v(y0) v(y1) v(y2) v(y3) v(xdut.o2p) v(xdut.o2n)"]
@@ -119,7 +119,7 @@ def main():
     # the model on the same input, noise off
     try:
         binary = model.build(folder)
-        params, _ = blocks.parameters(blocks.measure(folder), float(os.environ.get("SIGNOFF_TEMP", "27")))
+        params, _ = blocks.parameters(blocks.measure(folder), float(mod.setting("SIGNOFF_TEMP")))
         params["noise_rms"] = 0.0
         model_codes = model.run(binary, folder, "dc_model", params, CYCLES, dc=XIN)[CYCLES - KEPT:]
     except (RuntimeError, ValueError, OSError) as failure:

@@ -10,7 +10,7 @@ import numpy as np
 
 import blocks
 import modulator as mod
-from spectrum import tone_figures
+from spectrum import power_spectrum, tone_figures
 
 RECORD, SETTLE = 16384, 512
 TONE_BIN, BAND_BIN = 13, 256            # 1.016 kHz; the 20 kHz band ends at bin 256
@@ -33,8 +33,8 @@ def build(folder):
     return binary
 
 
-def run(binary, folder, name, params, cycles, amplitude=0.0, frequency=0.0, dc=0.0):
-    """One model run; returns its codes Y, one a cycle."""
+def run(binary, folder, name, params, cycles, amplitude=0.0, frequency=0.0, dc=0.0, dac=False):
+    """One model run; returns its codes Y, one a cycle, and with dac its DAC values too."""
     blocks.write_params(folder / f"{name}.params", params)
     out = folder / f"{name}.codes"
     done = subprocess.run([str(binary), f"+params={folder / name}.params", f"+out={out}", f"+cycles={cycles}",
@@ -42,10 +42,16 @@ def run(binary, folder, name, params, cycles, amplitude=0.0, frequency=0.0, dc=0
                           capture_output=True, text=True)
     if done.returncode != 0:
         raise RuntimeError(f"model run {name} failed: {(done.stdout + done.stderr).strip()[-300:]}")
-    codes = np.loadtxt(out, dtype=int, ndmin=1)
-    if codes.size != cycles or np.any((codes < 0) | (codes > 15)):
-        raise RuntimeError(f"model run {name} wrote {codes.size} codes for {cycles} cycles, or a code outside 0..15")
-    return codes
+    try:
+        table = np.loadtxt(out, ndmin=2)
+    except ValueError as failure:
+        raise RuntimeError(f"model run {name} wrote an unreadable record: {failure}") from None
+    if table.shape != (cycles, 2) or not np.all(np.isfinite(table)):
+        raise RuntimeError(f"model run {name} wrote {table.shape[0]} lines for {cycles} cycles")
+    codes = table[:, 0].astype(int)
+    if np.any(codes != table[:, 0]) or np.any((codes < 0) | (codes > 15)):
+        raise RuntimeError(f"model run {name} wrote a code outside 0..15")
+    return (codes, table[:, 1]) if dac else codes
 
 
 def tone(binary, folder, name, params, amplitude_dbfs, record=RECORD, settle=SETTLE, tone_bin=TONE_BIN,
@@ -53,6 +59,19 @@ def tone(binary, folder, name, params, amplitude_dbfs, record=RECORD, settle=SET
     """Figures of a coherent tone: SNDR over the band, HD3 and HD5 beside their floors."""
     codes = run(binary, folder, name, params, settle + record, 10 ** (amplitude_dbfs / 20), tone_bin / record)
     return tone_figures((2 * codes[settle:] - 15) / 15, tone_bin, band_bin)
+
+
+def in_band(sequence, band_bin=BAND_BIN):
+    """In-band power of a record, full-scale units, by the same window and scale as the tone."""
+    return float(power_spectrum(sequence)[2:band_bin + 1].sum())
+
+
+def harmonics(sequence, tone_bin=TONE_BIN, band_bin=BAND_BIN):
+    """Power in the lobes of the in-band harmonics of the tone."""
+    power = power_spectrum(sequence)
+    bins = [h * tone_bin + k for h in range(2, band_bin // tone_bin + 1) for k in (-1, 0, 1)
+            if h * tone_bin + 1 <= band_bin]
+    return float(power[bins].sum())
 
 
 def in_band_power(figures):
@@ -74,10 +93,10 @@ def amplitude_dbfs():
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
     try:
+        folder = Path(mod.setting("SIGNOFF_DIR"))
+        temp = float(mod.setting("SIGNOFF_TEMP"))
+        seed = int(mod.setting("SIGNOFF_SEED"))
         amplitude = amplitude_dbfs()
         binary = build(folder)
         runs = blocks.measure(folder)
@@ -98,22 +117,33 @@ def main():
                                -3)["sndr_db"])
 
         # budget: each impairment alone on the designed loop
+        cycles = SETTLE + RECORD
+        wave = 10 ** (-3 / 20) * np.sin(2 * np.pi * TONE_BIN / RECORD * np.arange(cycles))
         base = tone(binary, folder, "ideal", ideal, -3)
         signal = 10 ** (base["amplitude_dbfs"] / 10)
-        floor = in_band_power(base)
-        alone = {
-            "quantization": {f"threshold{k}": params[f"threshold{k}"] for k in range(1, 16)},
-            "mismatch": {name: params[name] for name in params
-                         if name == "k_in" or name.startswith(("coarse", "fine"))},
-            "settling": {"settle1": params["settle1"], "settle2": params["settle2"]},
-            "distortion": {name: params[name] for name in params
-                           if name.startswith(("out", "gain", "load"))},
-        }
-        terms = {}
-        for term, changes in alone.items():
-            figures = tone(binary, folder, f"budget_{term}", {**ideal, **changes}, -3)
-            power = in_band_power(figures)
-            terms[term] = power if term == "quantization" else power - floor
+        codes, dac = run(binary, folder, "budget_ideal", ideal, cycles, 10 ** (-3 / 20), TONE_BIN / RECORD, dac=True)
+        steps = (wave - dac)[SETTLE:]
+        floor = harmonics((2 * codes[SETTLE:] - 15) / 15)
+        terms = {"quantization": in_band_power(tone(binary, folder, "budget_quantization",
+                                                    {**ideal, **{f"threshold{k}": params[f"threshold{k}"]
+                                                                 for k in range(1, 16)}}, -3))}
+
+        # the extracted DAC's error against a straight line through the codes, at the input
+        changes = {name: params[name] for name in params if name == "k_in" or name.startswith(("coarse", "fine"))}
+        codes, dac = run(binary, folder, "budget_mismatch", {**ideal, **changes}, cycles, 10 ** (-3 / 20),
+                         TONE_BIN / RECORD, dac=True)
+        levels = (2 * codes[SETTLE:] - 15) / 15
+        error = dac[SETTLE:] - levels * np.dot(dac[SETTLE:], levels) / np.dot(levels, levels)
+        terms["mismatch"] = in_band(error) / params["k_in"] ** 2
+
+        # each phase leaves settle1 of I1's step behind
+        terms["settling"] = params["settle1"] ** 2 * in_band(steps)
+
+        # harmonics that the OTAs' gain against swing and their clipping add
+        changes = {name: params[name] for name in params if name.startswith(("out", "gain", "load"))}
+        codes = run(binary, folder, "budget_distortion", {**ideal, **changes}, cycles, 10 ** (-3 / 20),
+                    TONE_BIN / RECORD)
+        terms["distortion"] = harmonics((2 * codes[SETTLE:] - 15) / 15) - floor
         thermal = (noise["ktc_v2"] + noise["ota_v2"]) / mod.FS ** 2 / blocks.OSR
         flicker = noise["flicker_v2"] / mod.FS ** 2 / blocks.OSR
 

@@ -13,6 +13,14 @@ LEVELS = ("int1", "int2", "flash", "dac", "jinreq")
 FS = 0.8                        # differential full scale, VREFP - VREFN
 
 
+def setting(name):
+    """A run setting that signoff gives every command bench; a bench run without it must fail."""
+    value = os.environ.get(name)
+    if not value:
+        raise RuntimeError(f"{name} is not set: run the bench through signoff")
+    return value
+
+
 def inline(path):
     """A file's text with $ROOT filled in, which ngspice leaves alone in a command bench's deck."""
     return re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), Path(path).read_text())

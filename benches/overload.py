@@ -32,8 +32,8 @@ def recovery(codes, start, target):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    folder = Path(mod.setting("SIGNOFF_DIR"))
+    vdd = float(mod.setting("SIGNOFF_VDD"))
     cycles = BEFORE + OVER + AFTER
     t_over, t_back = mod.T0 + BEFORE * mod.T - mod.T / 2, mod.T0 + (BEFORE + OVER) * mod.T - mod.T / 2
     half = mod.FS / 2

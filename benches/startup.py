@@ -106,7 +106,7 @@ def settling(cm, codes, t90, release, target, vcm):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = Path(mod.setting("SIGNOFF_DIR"))
     try:
         edge = mod.latch_edge(folder, TIMING_INPUTS)
         log = mod.run(folder, "startup", startup_deck(edge))

@@ -17,8 +17,8 @@ NODES = {"o1": ("xdut.o1p", "xdut.o1n"), "o2": ("xdut.o2p", "xdut.o2n"),
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    folder = Path(mod.setting("SIGNOFF_DIR"))
+    vdd = float(mod.setting("SIGNOFF_VDD"))
     cycles = SETTLE + RECORD
     frequency = TONE_BIN / (RECORD * mod.T)
     peak = 10 ** (AMPLITUDE_DBFS / 20) * mod.FS / 2

@@ -1,4 +1,4 @@
-// model_run: drives the model with a tone or a DC input and writes one code a cycle.
+// model_run: drives the model with a tone or a DC input and writes each cycle's code and DAC value.
 module model_run;
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -34,7 +34,7 @@ module model_run;
             x = offset + amplitude * $sin(6.283185307179586 * frequency * real'(n));
             rst_n = (n >= reset_cycles);
             #5 clk = 1'b1;
-            #1 $fdisplay(file, "%0d", y);
+            #1 $fdisplay(file, "%0d %.12g", y, u_model.dac);
             #4 clk = 1'b0;
         end
         $fclose(file);
