@@ -96,7 +96,8 @@ def main():
     try:
         folder = Path(mod.setting("SIGNOFF_DIR"))
         temp = float(mod.setting("SIGNOFF_TEMP"))
-        seed = int(mod.setting("SIGNOFF_SEED"))
+        # a nominal run has no mismatch seed
+        seed = int(os.environ.get("SIGNOFF_SEED") or 0)
         amplitude = amplitude_dbfs()
         binary = build(folder)
         runs = blocks.measure(folder)

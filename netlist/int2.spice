@@ -35,7 +35,9 @@ XSTSN t2n p2 s2n vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 
 XPSP s2p rst vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPSN s2n rst vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads, O2 along the flash
+* estimated wire loads, O1 from the first integrator, O2 along the flash
+Cw_o1p o1p vss 100f
+Cw_o1n o1n vss 100f
 Cw_s2p s2p vss 30f
 Cw_s2n s2n vss 30f
 Cw_o2p o2p vss 100f
