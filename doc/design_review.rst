@@ -6,7 +6,8 @@ or the reason for none, and the test or run that covers it today. DR-1 to DR-10 
 the review of the plan before any circuit existed ("Design review of the jinreq plan").
 R1 to R9 come from the review of the first landing, R10 to R17 from the review of the
 revised flash, bootstrapped switch, OTA bias and reset plan that repaired them, R18
-from the crossed corners, and R19 from reading the dc run's waveforms. Figures are
+from the crossed corners, R19 from reading the dc run's waveforms, and R20 to R25 from the
+review of the second landing. Figures are
 schematic unless marked extracted. "CI" means the row is judged by ``make test`` on every
 landing; the runs named otherwise are recorded in the README's results.
 
@@ -252,3 +253,56 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
        O2 outside its code's window. Today 0.001 / 0.008 / 0.011 step at tt / ss / ff (CI
        run of 03de2d4); working runs of 64 cycles gave the codes of a run at tight
        tolerances.
+   * - R20
+     - The model would miss most of OTA1's sampled thermal noise
+     - The ota1 bench integrated 2.1 uV of thermal noise over the band at typical, while the
+       integrator samples 14.7 nV/rtHz over a 5.7 MHz loop: about 20 uV at the input, so the
+       SNDR would read about 1 dB high, across the stretch line.
+     - major
+     - The OTA benches print the white density, the phase-2 loop's noise bandwidth and its
+       noise gain; the model adds the sampled noise beside kT/C, each an estimate.
+     - model bench at every corner and sample (CI, rows sndr and model_thermal); make budget.
+       At typical without samples: kT/C 24.0 uV, OTA1 32.0 uV, thermal term 83.0 dB.
+   * - R21
+     - Thresholds known at typical timing only
+     - The quant deck fixes the latch 80 ns after p1d; clkgen gives 107 ns at ss_1v62_m40 and
+       64 ns at ff_1v98_85, where the nominal 3 x RMS error rose from 0.074 to 0.132 step.
+     - major
+     - The model bench runs clkgen at its corner and searches the thresholds with that latch.
+     - model bench (CI, every corner and sample), which prints the latch it used.
+   * - R22
+     - OTA1's phase-2 bench carried a load the product doesn't
+     - Cs2 hung on O1 in the phase-2 network; int2 connects it in phase 1 only, so the
+       phase-2 crossover read about 15 % low.
+     - minor
+     - Each network carries its own phase's load; ota2's networks likewise carry the flash's
+       measured load, and its lighter margin case is named so.
+     - ota1 and ota2 benches (CI). At typical the phase-2 crossover is 6.4 MHz; ota1_pm is
+       unchanged because its worst case is phase 1.
+   * - R23
+     - The start-up figure was the bench's floor
+     - 13.80 us at every corner: windows before cycle 15 always failed, and the first passing
+       window held two codes decided in reset.
+     - minor
+     - Codes judged only on windows that begin after reset lifts; the common modes' and the
+       codes' settling after release and the reset hold printed apart.
+     - row startup (CI, every corner). The figure is now 15.36 us, the floor of one 16-cycle
+       window after release, because the codes are right from the first window.
+   * - R24
+     - The select-timing row checked a path that does not exist
+     - clk_sel_margin budgeted 100 ns of logic after lclk, but the logic decodes the flash
+       before lclk; its real window, 47 / 68 / 37 ns less the decision, was unchecked.
+     - major
+     - The clkgen bench prints the logic's window from a comparator on its own latch; row
+       clk_logic_window holds it at 30 ns, the flow's input delay; clk_sel_margin leaves
+       10 ns for the registers (the flow's output delay) and 20 ns for the drivers.
+     - rows clk_logic_window, clk_sel_margin, flow_setup and flow_hold (CI).
+   * - R25
+     - The main job ended in an error on a fresh clone
+     - make typ printed its rows met, then failed, because the dc bench printed no
+       agree_pct.
+     - blocking
+     - The dc bench's model half runs the model on the same input with the block figures it
+       measures at that corner, and prints agree_pct.
+     - row model_agree (CI, every corner); make typ.
+

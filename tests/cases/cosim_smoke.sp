@@ -129,6 +129,7 @@ end
 echo "cosim_errors = $&nerr"
 if nerr gt 0
   echo "Error: the cosim logic disagrees with the code applied or with 2Y - 15"
+  quit 1
 end
 quit
 .endc

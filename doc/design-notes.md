@@ -349,3 +349,65 @@ the review table) and from the review of the revised plan (R10 to R17).
   the sides mirrored each column holds units of both sides. The worst path is about 31 ohm,
   5 ps with one unit against the 340 ps of the top-plate switch, and the extracted ratios
   hold to 0.004 %, so it stays.
+
+## Third round: the model, the logic's bench and flow
+
+### Real-number model (model/, benches model and dc)
+
+- **The band integral of OTA1's noise missed most of its thermal noise.** The ota1 bench
+  integrated the input noise over 20 Hz to 20 kHz, 2.1 uV of thermal noise at typical, but
+  the integrator samples the OTA's white noise over the whole bandwidth of the phase-2 loop.
+  Fix: the OTA benches print the white density (14.8 nV/rtHz at 1 MHz), the phase-2 loop's
+  equivalent noise bandwidth (11.6 MHz) and its noise gain (3.6), and the model adds the
+  sampled noise, referred to the input, beside kT/C: 32 uV against 24 uV in band at typical,
+  a thermal term of 83.0 dB and an SNDR of 78.6 dB (model bench, signoff sim at typical
+  without samples). The band integral stays for the 1/f term (10.9 uV in band).
+- **The 1/f line of the budget used the wrong gain.** The budget refers OTA1's 1/f noise to
+  the input by (Cs + Cdac)/Cs = 2.5, which leaves out Ci1; the loop's noise gain over
+  Cs/Ci1 is 3.6, which the ota1 bench now measures. At 3.0 uV from the bench that gives
+  10.9 uV in band against the budget's 10 uV. The model uses the measured gain; the miss
+  costs about 0.3 dB of SNDR at typical and is left as it is.
+- **OTA1's phase-2 bench carried Cs2,** which int2 connects to O1 in phase 1 only. Without
+  it the phase-2 crossover reads 6.4 MHz at typical against 5.7 MHz; the worst margin stays
+  in phase 1, where Cs2 is, so ota1_pm did not move.
+- **Budget terms by subtraction did not resolve.** The first budget took each impairment's
+  in-band power as the difference between its run and the ideal loop's. Two 16,384-point
+  runs of the same loop started differently spread by about 0.6 dB, more than the terms
+  themselves. Fix: each term from its own error. The DAC's error is the DAC value less a
+  straight line through the codes, the settling error is each cycle's step times the
+  settling residue, and distortion is the harmonics' power over the ideal loop's in the same
+  bins. A term below 140 dB of the signal prints as 140.
+- **The loop shrugs off slips in the OTAs.** Looking for a planted fault that moves a model
+  figure, OTA1's NMOS cascodes at minimum length dropped its gain to 55 dB and their gates on
+  vbn to 44 dB, and OTA2's PMOS cascode gates on vbn left it unchanged. None moved the
+  model's SNDR by more than a few tenths of a dB, because the integrators' leakage stays far
+  below the noise transfer function's value at the band edge, and the sampled white noise
+  of an OTA does not depend on its gm (the density falls as the bandwidth rises). Folding
+  sinks at L = 1 and current sources at L = 0.5 moved the output common mode by 110 and
+  137 mV, which voids the bench. The fault kept is a tail source at half its width: every
+  ota1 row holds, the noise factor rises and the thermal term falls below its 82.5 dB.
+
+### Logic (benches logic and flow)
+
+- **The logic's own DAC check fired in Icarus at power-up.** The selects registered at the
+  first edge in reset come from the unknown state, and Icarus reads an unknown bit as 0, so
+  the check computed -23 units. Fix: the check skips a cycle whose selects or code hold an
+  unknown bit; the reset test still counts every unknown output.
+- **The select-timing row checked 100 ns of logic after lclk**, but the logic decodes the
+  flash before lclk and only its registers and their route act after it. Fix: the clkgen
+  bench runs one comparator on its own latch and prints the logic's window, the decision to
+  lclk (45.0 / 64.0 / 35.6 ns at tt / ss / ff), held by the row clk_logic_window at 30 ns,
+  which the flow takes as the thermometer's input delay. clk_sel_margin now leaves 10 ns
+  for the registers, which the flow takes as the selects' output delay, and 20 ns for the
+  DAC drivers.
+
+### Start-up (bench startup)
+
+- **The start-up figure was the bench's own floor.** Code windows that began before reset
+  lifted passed on codes decided in reset. Fix: a window counts only when its first code is
+  decided after the release. The figure is again a floor of the method, 15.36 us at tt and
+  ss_1v62_m40 (3 us of reset past the 90 % point, then one 16-cycle window), since the codes
+  are right from the first window after release.
+- **The common modes jump at reset release at typical**, to 0.893 and 0.902 V in the first
+  cycle after it, and are back within 50 mV 3.0 us later; at ss_1v62_m40 they stay inside
+  the window. Noted, not changed.
