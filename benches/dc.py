@@ -10,6 +10,7 @@ when a simulation fails.
 """
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -82,6 +83,10 @@ def main():
                          for s, n in SOURCES.items()]
                         + [f"wrdata {folder}/y.txt v(y0) v(y1) v(y2) v(y3)",
                            f"wrdata {folder}/o2.txt v(xdut.o2p)-v(xdut.o2n)"])
+    # The model's block runs take a tenth of the transistor run, so they run beside it on a
+    # second core rather than after it, where they would add to the longest run of the sign-off.
+    pool = ThreadPoolExecutor(max_workers=1)
+    measured = pool.submit(blocks.measure, folder)
     try:
         log = mod.run_loop(folder, "dc", f"dc bench: jinreq at +1/4 FS DC, {CYCLES} cycles",
                            inputs, CYCLES, saves, control)
@@ -119,7 +124,7 @@ def main():
     # the model on the same input, noise off
     try:
         binary = model.build(folder)
-        params, _ = blocks.parameters(blocks.measure(folder), float(mod.setting("SIGNOFF_TEMP")))
+        params, _ = blocks.parameters(measured.result(), float(mod.setting("SIGNOFF_TEMP")))
         params["noise_rms"] = 0.0
         model_codes = model.run(binary, folder, "dc_model", params, CYCLES, dc=XIN)[CYCLES - KEPT:]
     except (RuntimeError, ValueError, OSError) as failure:
