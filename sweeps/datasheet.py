@@ -65,6 +65,8 @@ def results_table(limits, measured):
     lines = ["| row | limit | " + " | ".join(CORNERS) + " | source |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
     for name, (limit, unit, about, stretch) in limits.items():
         source = about.split(":")[0] if ":" in about else ""
+        if source == "model":
+            source = "model on this run's block figures"
         cells = []
         netlists = set()
         for corner in CORNERS:
@@ -73,7 +75,8 @@ def results_table(limits, measured):
                 cells.append("")
                 continue
             numbers = [value for value, _ in got]
-            netlists.update(netlist for _, netlist in got)
+            if not source.startswith("model"):
+                netlists.update(netlist for _, netlist in got)
             worst = min(numbers) if limit.startswith("at least") else max(numbers)
             cells.append(f"{worst:.4g}" + (f" (worst of {len(numbers)})" if len(numbers) > 1 else ""))
         if not any(cells):
@@ -85,11 +88,13 @@ def results_table(limits, measured):
 
 
 def run_folder(folder, corner):
-    """The first model run at a corner: its parameter file."""
-    found = sorted((folder / "jinreq" / "spec" / "model" / corner).glob("**/sndr.params"))
+    """The first model run at a corner: its parameter file and a label of its sample."""
+    base = folder / "jinreq" / "spec" / "model" / corner
+    found = sorted(base.glob("**/sndr.params"))
     if not found:
         raise RuntimeError(f"no model run at {corner} in {folder}")
-    return found[0]
+    sample = "/".join(found[0].parent.relative_to(base).parts)
+    return found[0], f"{corner}, sample {sample}" if sample else f"{corner}, nominal devices"
 
 
 def read_params(path):
@@ -118,7 +123,8 @@ def plots(folder, doc, binary, work, worst):
 
     made = {}
     for corner in dict.fromkeys(["tt_1v80_27", worst]):
-        params = read_params(run_folder(folder, corner))
+        path, label = run_folder(folder, corner)
+        params = read_params(path)
         codes = model.run(binary, work, f"spectrum_{corner}", params, model.SETTLE + model.RECORD, 10 ** (-3 / 20),
                           model.TONE_BIN / model.RECORD)
         power = power_spectrum((2 * codes[model.SETTLE:] - 15) / 15)
@@ -128,7 +134,7 @@ def plots(folder, doc, binary, work, worst):
         axis.axvline(20e3, color="gray", linestyle="--", linewidth=0.8)
         axis.set_xlabel("frequency (Hz)")
         axis.set_ylabel("dBFS per bin")
-        axis.set_title(f"model, {corner}, -3 dBFS at {model.TONE_BIN * FS_HZ / model.RECORD:.0f} Hz, "
+        axis.set_title(f"model, {label}, -3 dBFS at {model.TONE_BIN * FS_HZ / model.RECORD:.0f} Hz, "
                        f"{model.RECORD} points, Hann")
         axis.set_ylim(-180, 5)
         figure.tight_layout()
@@ -137,7 +143,8 @@ def plots(folder, doc, binary, work, worst):
         plt.close(figure)
         made[corner] = name
 
-    params = read_params(run_folder(folder, "tt_1v80_27"))
+    path, label = run_folder(folder, "tt_1v80_27")
+    params = read_params(path)
     levels = np.arange(-80, 1, 5.0)
     sndr = [model.tone(binary, work, "sweep", params, float(level))["sndr_db"] for level in levels[:-1]]
     sndr.append(model.tone(binary, work, "sweep", params, -0.5)["sndr_db"])
@@ -146,7 +153,7 @@ def plots(folder, doc, binary, work, worst):
     axis.plot(levels, sndr, marker="o", markersize=3)
     axis.set_xlabel("input (dBFS)")
     axis.set_ylabel("SNDR in 20 kHz (dB)")
-    axis.set_title("model, tt_1v80_27, nominal devices")
+    axis.set_title(f"model, {label}")
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(doc / "model_sndr_amplitude.png")
@@ -159,12 +166,12 @@ def plots(folder, doc, binary, work, worst):
     axis.semilogx([f for f, _ in stable], [a for _, a in stable], marker="o", markersize=3)
     axis.set_xlabel("input frequency (Hz)")
     axis.set_ylabel("largest stable input (dBFS)")
-    axis.set_title("model, tt_1v80_27: codes never at 0 or 15")
+    axis.set_title(f"model, {label}: codes never at 0 or 15", fontsize=9)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(doc / "model_stable_range.png")
     plt.close(figure)
-    return made, list(zip(levels, sndr)), stable
+    return made, list(zip(levels, sndr)), stable, label
 
 
 def main():
@@ -184,7 +191,7 @@ def main():
         work = ROOT / "build" / "datasheet"
         work.mkdir(parents=True, exist_ok=True)
         binary = model.build(work)
-        spectra, sweep, stable = plots(folder, doc, binary, work, worst)
+        spectra, sweep, stable, label = plots(folder, doc, binary, work, worst)
     except (RuntimeError, ValueError, OSError, KeyError) as failure:
         print(f"Error: {failure}")
         return 1
@@ -241,7 +248,7 @@ resolve. The thermal and 1/f terms are estimates.
 
 ## SNDR against input amplitude
 
-The model's SNDR peaks at {peak[1]:.1f} dB for a {peak[0]:.1f} dBFS input at typical.
+The model's SNDR peaks at {peak[1]:.1f} dB for a {peak[0]:.1f} dBFS input ({label}).
 
 ![SNDR against amplitude](model_sndr_amplitude.png)
 
@@ -249,7 +256,8 @@ The model's SNDR peaks at {peak[1]:.1f} dB for a {peak[0]:.1f} dBFS input at typ
 
 The signal transfer function 2z^-1 - z^-2 gains up to 3 toward fs/2, so the largest input that
 keeps the quantizer out of overload falls with frequency. The table gives the largest tone, in
-0.5 dB steps, for which the model's codes never reach 0 or 15 in {STABLE_CYCLES} cycles.
+0.5 dB steps, for which the model's codes never reach 0 or 15 in {STABLE_CYCLES} cycles ({label}),
+which is the quantizer's no-overload range.
 
 | frequency | largest stable input |
 |---|---|

@@ -46,6 +46,29 @@ DWA pointers; the code and the selects keep following the flash, so the DAC neve
 | y3..y0 | out | quantizer code Y, 0..15; the DAC value is 2Y - 15 units |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
+## The model
+
+The real-number model (`model/jinreq_model.sv`) is the loop's equations around the product's
+own logic, rtl/jinreq_logic, the same source that the transistor runs use through d_cosim.
+Each cycle the flash compares O2 with its fifteen thresholds and the logic registers the code
+and the selects; in phase 2 each integrator takes its charge with its OTA's gain at that
+output level, is left short of its step by the residue of its phase-2 loop, and clips where
+the OTA's gain runs out.
+
+The model bench (`benches/model.py`) first simulates, at the corner and mismatch sample that
+signoff gives, every block it reads: ota1 and ota2 (gain against output swing, phase-2
+crossover, white noise density, noise bandwidth and noise gain, 1/f noise in band), clkgen
+(the latch delay), the flash (its fifteen thresholds, searched with that latch) and the
+extracted array (every element, Cs and Ci1). In-band noise is an estimate: kT/C of Cs and the
+DAC in both phases, OTA1's white noise sampled over the phase-2 loop's bandwidth, and its 1/f
+noise, added at the input as a seeded Gaussian sequence. SNDR is taken on a -3 dBFS tone at
+bin 13 of 16,384 codes (1.016 kHz) after 512 cycles, with a Hann window, over bins 2 to 256
+(20 kHz), the tone taking three bins. The segmentation loss compares the segmented DAC with a
+15-unit single-bank DWA DAC, each unit drawn with 1 % mismatch from the same eight fixed seeds
+of the sample and the noise off, as the difference of the mean SNDRs. The dc bench runs the
+model on its own input, with the block figures it measures beside its transistor run, and
+compares the code means (agree_pct).
+
 ## Results
 
 All figures below come from `bash .ci/run` (that is `make test`) on a clean clone of commit
@@ -125,17 +148,22 @@ beside the CI run above and had not finished when this was written):
 
 ## Set-up and commands
 
-A fresh machine of this project's kind (Debian with ngspice 45, Verilator, Magic, Netgen,
-KLayout, the sky130A kit under `PDK_ROOT`, and the `signoff` command) needs two commands:
+A fresh machine of this project's kind (Debian with ngspice 45, Verilator, Icarus Verilog,
+Yosys, OpenROAD with its flow scripts under `FLOW_HOME`, Magic, Netgen, KLayout, the sky130A
+kit under `PDK_ROOT`, and the `signoff` command) needs two commands:
 
     make typ     # the main job: the whole modulator on transistors at typical, +1/4 FS DC,
-                 # 256 cycles, logic through d_cosim, extracted array; prints mean_err_pct
+                 # 256 cycles, logic through d_cosim, extracted array, then the model on the
+                 # same input; prints mean_err_pct, power_mw and agree_pct
     make test    # what CI runs (.ci/run): build from source (the d_cosim library, the drawn
-                 # array), the tests of the benches' own measurements, then `signoff run` on
+                 # array), the tests of the project's own measurements, then `signoff run` on
                  # every configuration in signoff/
 
-Other targets: `make -j3 corners` (the dc bench at every corner), `make extract` (the dc bench
-at typical on the extracted array), `make dac-gds`, `make crossed`, `make -j2 tone`,
+After `make test`: `make budget` prints the error budget at each corner from that run's model
+runs, and `make datasheet` writes doc/datasheet.md and its plots from that run's table.
+`make model-sndr CORNER=ss_1v62_m40 AMP=-3dBFS` runs the model bench at one corner with
+nominal devices and prints its SNDR. Other targets: `make -j3 corners` (the dc bench at every
+corner), `make extract`, `make dac-gds`, `make flow`, `make crossed`, `make -j2 tone`,
 `make -j2 overload`, `make bench B=ota1 CORNER=ss_1v62_m40` (one bench at one corner, while
 working), `make cosim`, `make clean`.
 
@@ -144,8 +172,8 @@ project does not wrap or re-implement its checks. Only its last line decides: **
 PASS is signed off.** SIGNOFF OPEN means that everything that failed stands on the list of
 open items, `signoff/pending`, which `make test` prints; each row there says what is unmet and
 why. `signoff/jinreq.limits.toml` and `signoff/dac_array.limits.toml` are exact copies of the
-locked limits; `signoff/jinreq.toml` adds the cells, benches, the project's own rows and one
-planted fault, and `signoff/dac_array.toml` (kind analog) adds the drawn array, its bench and
+locked limits; `signoff/jinreq.toml` adds the cells, benches, the project's own rows and the
+planted faults, and `signoff/dac_array.toml` (kind analog) adds the drawn array, its bench and
 its planted layout fault.
 
 ## Layout of the tree
@@ -156,21 +184,21 @@ its planted layout fault.
 - `layout/dac_array.py`: the klayout.db script that draws the unit array (`make dac-gds`).
 - `rtl/`: synthesisable SystemVerilog, one module a file: therm2bin, req, dwa, jinreq_logic,
   and jinreq_cosim (the d_cosim wrapper); `rtl/cosim.mk` builds it with ngspice's vlnggen.
+- `model/`: the real-number SystemVerilog model of the loop around rtl/jinreq_logic
+  (`jinreq_model.sv`) and its driver (`model_run.sv`), built by Verilator in each run.
+- `flow/`: the logic's stock OpenROAD flow on sky130_fd_sc_hd (`flow.py`, its configuration,
+  constraints and timing script).
 - `benches/`: plain ngspice decks (ota1, ota2, quant, comp, sw, clkgen, startup, array), the
   command benches dc, tone and overload on one shared modulator deck (`benches/modulator.py`),
-  and their measurements (`benches/spectrum.py`, the recovery count in `benches/overload.py`).
-  Each run of the whole modulator (`benches/startup.py` runs the startup deck) first finds the
-  latch edge in half a cycle at fine steps and then puts breakpoints about it into every cycle,
-  so that the time step resolves each decision.
-- `sweeps/`: configurations outside CI, for the crossed corners and the long runs.
-- `tests/`: tests of the benches' own measurements; `tests/cases/` the project's test inputs;
+  the model bench (`model.py`, with the block runs and the model's parameters in
+  `blocks.py`), the logic bench (`logic.py` with its Verilator and Icarus testbenches), and
+  their measurements (`spectrum.py`, the recovery count in `overload.py`). Each run of the
+  whole modulator first finds the latch edge in half a cycle at fine steps and then puts
+  breakpoints about it into every cycle, so that the time step resolves each decision.
+- `sweeps/`: configurations outside CI (crossed corners, long runs) and the budget and
+  datasheet writers.
+- `tests/`: tests of the project's own measurements; `tests/cases/` the project's test inputs;
   `tests/faults/` the planted faults.
-- `doc/`: `design-notes.md` (each design failure with its cause and fix),
-  `design_review.rst` (the review table), `crossed-corners.md` (written by `make crossed`),
-  `dac_array.png`.
-
-## Not built yet
-
-The real-number model (and with it the rows sndr, seg_loss and model_agree), the logic's
-self-checking bench, Icarus reset test and OpenROAD flow (rows logic_* and flow_*), and the
-planted faults of the model and the logic. Each stands in `signoff/pending`.
+- `doc/`: `datasheet.md` and its plots (written by `make datasheet`), `design-notes.md` (each
+  design failure with its cause and fix), `design_review.rst` (the review table),
+  `crossed-corners.md` (written by `make crossed`), `dac_array.png`.
