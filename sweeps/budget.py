@@ -18,12 +18,12 @@ TERMS = [("quantization", "budget_quantization_db", "measured flash thresholds, 
 def model_runs(folder):
     """Figures of every model run below a signoff run folder, keyed by (corner, sample)."""
     runs = {}
-    for log in sorted(Path(folder).glob("spec/model/**/command.log")):
-        parts = log.parent.relative_to(Path(folder) / "spec" / "model").parts
+    for log in sorted(Path(folder).glob("spec/model/*/command.log")):
+        corner, _, sample = log.parent.name.partition("_sample_")
         found = figures(log.read_text())
         if "sndr_db" not in found:
             raise RuntimeError(f"{log} holds no sndr_db: the run failed or was cut short")
-        runs[(parts[0], "/".join(parts[1:]) or "nominal")] = found
+        runs[(corner, f"sample {sample}" if sample else "nominal")] = found
     if not runs:
         raise RuntimeError(f"no model runs below {folder}: run make test first")
     return runs

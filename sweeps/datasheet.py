@@ -88,12 +88,11 @@ def results_table(limits, measured):
 
 
 def run_folder(folder, corner):
-    """The first model run at a corner: its parameter file and a label of its sample."""
-    base = folder / "jinreq" / "spec" / "model" / corner
-    found = sorted(base.glob("**/sndr.params"))
+    """A model run at a corner, the nominal one where there is one: its parameter file and label."""
+    found = sorted((folder / "jinreq" / "spec" / "model").glob(f"{corner}*/sndr.params"))
     if not found:
         raise RuntimeError(f"no model run at {corner} in {folder}")
-    sample = "/".join(found[0].parent.relative_to(base).parts)
+    _, _, sample = found[0].parent.name.partition("_sample_")
     return found[0], f"{corner}, sample {sample}" if sample else f"{corner}, nominal devices"
 
 
