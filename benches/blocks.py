@@ -37,7 +37,18 @@ def need(found, names, bench):
     return [found[name] for name in names]
 
 
-def plain_deck(bench, params=None):
+def nominal_header(folder):
+    """The corner's header with the kit's mismatch off, for the blocks that the model takes at
+    their nominal devices in every mismatch sample."""
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if not re.search(r"^\.param MC_MM_SWITCH=[01]\s*$", text, re.MULTILINE):
+        raise RuntimeError("the corner's header sets no MC_MM_SWITCH")
+    path = Path(folder) / "header_nominal.spice"
+    path.write_text(re.sub(r"^\.param MC_MM_SWITCH=1\s*$", ".param MC_MM_SWITCH=0", text, flags=re.MULTILINE))
+    return path
+
+
+def plain_deck(bench, params=None, header=None):
     """A plain bench deck made whole for a command bench: the corner's header and netlist, the
     levels it includes inlined, and .param values replaced where given."""
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
@@ -50,12 +61,12 @@ def plain_deck(bench, params=None):
         for name, value in (params or {}).items():
             line = re.sub(rf"(\.param\b.*\b{name}=)\S+", rf"\g<1>{value}", line)
         body.append(line)
-    return "\n".join([f"{lines[0]} (model bench)", f".include {os.environ['SIGNOFF_HEADER']}",
+    return "\n".join([f"{lines[0]} (model bench)", f".include {header or os.environ['SIGNOFF_HEADER']}",
                       f".include {os.environ['SIGNOFF_NETLIST']}"] + body) + "\n"
 
 
-def run_bench(folder, bench, params=None):
-    return figures(mod.run(folder, f"block_{bench}", plain_deck(bench, params)))
+def run_bench(folder, bench, params=None, header=None):
+    return figures(mod.run(folder, f"block_{bench}", plain_deck(bench, params, header)))
 
 
 def gain_table(found, bench):
@@ -70,15 +81,17 @@ def gain_table(found, bench):
     return points
 
 
-def measure(folder, nominal=False):
-    """Run the blocks that the model reads, at this corner (and mismatch sample).
+def measure(folder):
+    """Run the blocks that the model reads, at this corner and mismatch sample.
 
-    Returns the raw figures of each run: ota1, ota2, clkgen, quant (with the latch this corner's
-    clkgen makes) and array (the extracted element values).
+    Returns the raw figures of each run: ota1, ota2, clkgen and array (the extracted element
+    values) at the corner's nominal devices, and quant, the flash of this sample, with the latch
+    that this corner's clkgen makes.
     """
     runs = {}
+    header = nominal_header(folder)
     for bench in ("ota1", "ota2", "clkgen", "array"):
-        runs[bench] = run_bench(folder, bench)
+        runs[bench] = run_bench(folder, bench, header=header)
     latch, = need(runs["clkgen"], ["latch_after_p1d_ns"], "clkgen")
     runs["quant"] = run_bench(folder, "quant", {"tlat": f"{latch:.2f}n"})
     return runs

@@ -132,3 +132,18 @@ def test_coherent_record_sndr_known():
     figures = tone_figures(y, k, 256)
     expected = 10 * math.log10(amplitude ** 2 / 2 / (sigma ** 2 * 255 / (n / 2)))
     assert figures["sndr_db"] == pytest.approx(expected, abs=0.5)
+
+
+def test_nominal_header_turns_mismatch_off(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "model_header_sample.spice"))
+    text = blocks.nominal_header(tmp_path).read_text()
+    assert ".param MC_MM_SWITCH=0" in text and "MC_MM_SWITCH=1" not in text
+    assert ".param MC_PR_SWITCH=0" in text and ".param vdd=1.8" in text
+
+
+def test_header_without_mismatch_switch_fails(tmp_path, monkeypatch):
+    bad = tmp_path / "header.spice"
+    bad.write_text("* nokit\n.param vdd=1.8\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(bad))
+    with pytest.raises(RuntimeError):
+        blocks.nominal_header(tmp_path)
