@@ -387,6 +387,14 @@ the review table) and from the review of the revised plan (R10 to R17).
   137 mV, which voids the bench. The fault kept is a tail source at half its width: every
   ota1 row holds, the noise factor rises and the thermal term falls below its 82.5 dB.
 
+- **The model's mismatch samples failed in the ota1 bench.** In the first CI run of the model,
+  samples 2 and 3 stopped at every corner with "swing end 1 missed by 1021 mV": the kit's
+  mismatch gives the OTA an input offset, and the swing-end search, which starts from zero
+  input, left the outputs at a rail, where its slope is too flat to step back. The row asks
+  for the corner's OTA figures and the sample's comparator offsets, so the fix is to run
+  ota1, ota2, clkgen and the array with the kit's mismatch switched off in the header, and
+  the flash with the sample's.
+
 ### Logic (benches logic and flow)
 
 - **The logic's own DAC check fired in Icarus at power-up.** The selects registered at the
