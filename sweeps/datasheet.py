@@ -35,15 +35,33 @@ PORTS = """| port | direction | function |
 
 
 def rows():
-    """Every row of both configurations: name -> (limit text, unit, about, stretch)."""
+    """Every row of both configurations: name -> (limit text, unit, source, stretch)."""
     found = {}
     for files in CONFIGS.values():
         for name in files:
             for spec in tomllib.loads((ROOT / name).read_text()).get("spec", []):
                 limit = " and ".join(f"{'at least' if key == 'min' else 'at most'} {spec[key]:g}"
                                      for key in ("min", "max") if key in spec)
-                found[spec["name"]] = (limit, spec.get("unit", ""), spec.get("about", ""), spec.get("stretch", False))
+                found[spec["name"]] = (limit, spec.get("unit", ""), source(spec), spec.get("stretch", False))
     return found
+
+
+def source(spec):
+    """What a row's figure comes from."""
+    bench = spec["figure"].split(".")[0]
+    if spec["figure"] == "dc.agree_pct":
+        return "model against the transistors of the same run"
+    if bench == "model":
+        return "model, on this run's block simulations"
+    if bench in ("dc", "startup"):
+        return "whole modulator on transistors, extracted array"
+    if bench == "array":
+        return "extracted array"
+    if bench == "logic":
+        return "RTL"
+    if bench == "flow":
+        return "routed netlist"
+    return "schematic"
 
 
 def values(folder):
@@ -63,27 +81,20 @@ def values(folder):
 
 def results_table(limits, measured):
     lines = ["| row | limit | " + " | ".join(CORNERS) + " | source |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
-    for name, (limit, unit, about, stretch) in limits.items():
-        source = about.split(":")[0] if ":" in about else ""
-        if source == "model":
-            source = "model on this run's block figures"
+    for name, (limit, unit, origin, stretch) in limits.items():
         cells = []
-        netlists = set()
         for corner in CORNERS:
             got = measured.get(name, {}).get(corner)
             if not got:
                 cells.append("")
                 continue
             numbers = [value for value, _ in got]
-            if not source.startswith("model"):
-                netlists.update(netlist for _, netlist in got)
             worst = min(numbers) if limit.startswith("at least") else max(numbers)
-            cells.append(f"{worst:.4g}" + (f" (worst of {len(numbers)})" if len(numbers) > 1 else ""))
+            cells.append(f"{worst:.6g}" + (f" (worst of {len(numbers)})" if len(numbers) > 1 else ""))
         if not any(cells):
             cells = ["not measured"] + [""] * (len(CORNERS) - 1)
         label = f"{name} (stretch)" if stretch else name
-        lines.append(f"| {label} | {limit} {unit} | " + " | ".join(cells)
-                     + f" | {source}{', ' + ', '.join(sorted(netlists)) if netlists else ''} |")
+        lines.append(f"| {label} | {limit} {unit} | " + " | ".join(cells) + f" | {origin} |")
     return "\n".join(lines)
 
 
