@@ -262,14 +262,16 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - The OTA benches print the white density, the phase-2 loop's noise bandwidth and its
        noise gain; the model adds the sampled noise beside kT/C, each an estimate.
      - model bench at every corner and sample (CI, rows sndr and model_thermal); make budget.
-       At typical without samples: kT/C 24.0 uV, OTA1 32.0 uV, thermal term 83.0 dB.
+       In the CI run of e5f1d5f: kT/C 24.0 / 19.8 / 28.1 uV and OTA1 32.0 / 27.0 / 36.4 uV
+       in band at tt / ss / ff, thermal term 83.0 / 84.6 / 81.8 dB.
    * - R21
      - Thresholds known at typical timing only
      - The quant deck fixes the latch 80 ns after p1d; clkgen gives 107 ns at ss_1v62_m40 and
        64 ns at ff_1v98_85, where the nominal 3 x RMS error rose from 0.074 to 0.132 step.
      - major
      - The model bench runs clkgen at its corner and searches the thresholds with that latch.
-     - model bench (CI, every corner and sample), which prints the latch it used.
+     - model bench (CI, every corner and sample), which prints the latch it used: 80.4 /
+       106.8 / 63.8 ns after p1d at tt / ss / ff in the CI run of e5f1d5f.
    * - R22
      - OTA1's phase-2 bench carried a load the product doesn't
      - Cs2 hung on O1 in the phase-2 network; int2 connects it in phase 1 only, so the
@@ -286,8 +288,9 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - minor
      - Codes judged only on windows that begin after reset lifts; the common modes' and the
        codes' settling after release and the reset hold printed apart.
-     - row startup (CI, every corner). The figure is now 15.36 us, the floor of one 16-cycle
-       window after release, because the codes are right from the first window.
+     - row startup (CI, every corner). The figure is now 15.36 us at every corner (CI run of
+       e5f1d5f), the floor of one 16-cycle window after release, because the codes are right
+       from the first window.
    * - R24
      - The select-timing row checked a path that does not exist
      - clk_sel_margin budgeted 100 ns of logic after lclk, but the logic decodes the flash
@@ -296,7 +299,9 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - The clkgen bench prints the logic's window from a comparator on its own latch; row
        clk_logic_window holds it at 30 ns, the flow's input delay; clk_sel_margin leaves
        10 ns for the registers (the flow's output delay) and 20 ns for the drivers.
-     - rows clk_logic_window, clk_sel_margin, flow_setup and flow_hold (CI).
+     - rows clk_logic_window, clk_sel_margin, flow_setup and flow_hold (CI). In the CI run
+       of e5f1d5f: window 45.0 / 64.0 / 35.6 ns at tt / ss / ff, setup slack 8.10 ns and
+       hold slack 0.31 ns at the worst of slow and fast, no route violation.
    * - R25
      - The main job ended in an error on a fresh clone
      - make typ printed its rows met, then failed, because the dc bench printed no
@@ -304,5 +309,6 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - blocking
      - The dc bench's model half runs the model on the same input with the block figures it
        measures at that corner, and prints agree_pct.
-     - row model_agree (CI, every corner); make typ.
+     - row model_agree (CI, every corner); make typ. In the CI run of e5f1d5f: 0.000 /
+       0.069 / 0.069 % FS at tt / ss / ff.
 

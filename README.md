@@ -72,79 +72,86 @@ compares the code means (agree_pct).
 ## Results
 
 All figures below come from `bash .ci/run` (that is `make test`) on a clean clone of commit
-03de2d4 with a read-only copy of shared/ beside it and an empty HOME, on 2026-12-21. Its
-verdicts were **SIGNOFF PASS** for dac_array and **SIGNOFF OPEN** for jinreq (every failure
-on the pending list). Its wall time was 4,167 s on 8 cores, while two long tone runs and,
-for its last half hour, two working runs of 64 cycles shared them. Its CPU time was 296.8
-minutes, over the 200 that a two-core machine can spend inside CI's 120: the dc bench alone
-took 65 to 69 minutes a corner. This is the first CI run whose transistor runs of the whole
-modulator resolve every decision (design notes, "The flash's decisions in the modulator deck
-were numerical"); the runs before it carry partly numerical decisions. The dc and startup runs simulate the
-**extracted** array with every other block as **schematic** (transistors, the kit's
-capacitors and resistors, junction areas and estimated wire loads); the array row is
-extracted; every other row is schematic. The model does not exist yet.
+e5f1d5f with a read-only copy of shared/ beside it and an empty HOME, on 2026-12-21. Its
+wall time was 4,965 s on 8 cores, shared all the while with the two long tone runs below; its
+CPU time was 390.7 minutes. dac_array ended in **SIGNOFF PASS**. jinreq passed all 34 items of
+its table, every row met at every corner, but its fault check failed: the comments-only style
+pass had changed the context lines of fault_circuit_2's patch, which then no longer applied,
+so the verdict was SIGNOFF FAIL. The next commit carries the patch regenerated against the
+same netlist; the fault check on a clean clone of it is recorded below. The other three
+faults were caught: OTA1's tail at half width (model_thermal, 82.33 dB against 82.5 at
+typical), the fine DWA pointer advanced by F (logic_mismatches) and a fine unit drawn 0.47 %
+large (array_ratio). signoff/pending holds no open item.
 
-| row | figure | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | source |
-|---|---|---|---|---|---|---|
-| dc_mean_typ | dc.mean_err_pct | <= 0.5 %FS | **0.000** | | | whole modulator, extracted array |
-| dc_mean | dc.mean_err_pct | <= 0.5 %FS | 0.000 | 0.069 | 0.069 | whole modulator, extracted array |
-| power | dc.power_mw | <= 0.8 mW at typical | **0.609** | (0.518) | (0.729) | whole modulator; ss and ff printed, not judged |
-| ota1_gain | ota1.dc_gain_db | >= 60 dB | 68.51 | 67.22 | 68.89 | schematic |
-| ota1_pm | ota1.pm_worst_deg | >= 55 deg | 70.8 | 68.2 | 71.9 | schematic |
-| ota2_pm | ota2.pm_worst_deg | >= 55 deg | 69.0 | 65.5 | 71.2 | schematic |
-| quant_thr | quant.thr_3rms_steps, mean of 10 samples | <= 0.4 step | **0.218** | | | schematic, fixed-seed mismatch |
-| startup | startup.settle_us | <= 20 us | 13.80 | 13.80 | 13.80 | whole modulator, extracted array |
-| array_ratio | array.ratio_err_pct | <= 0.25 % | 0.0031 | 0.0027 | 0.0036 | extracted (signoff/dac_array.toml) |
-| sndr, seg_loss, model_agree | model.*, dc.agree_pct | 74 dB, 2 dB, 0.25 %FS | not built | | | model, pending |
-| logic_*, flow_* | logic.*, flow.* | see the limits | not built | | | RTL, routed netlist, pending |
-| sw_settle (project) | sw.in_use_worst_err_ppm | <= 100 ppm FS | 0.5 | 2.5 | 2.875 | schematic |
-| boot_stress (project) | sw.boot_stress_ratio | <= 1 x vdd | 1.0 | 1.0 | 1.0 | schematic |
-| ota1_sat, ota2_sat (project) | ota*.sat_worst_mv | >= 50 mV | 70.7 / 68.6 | 58.5 / 56.7 | 79.0 / 74.5 | schematic |
-| ota2_gain_hi / _lo (project) | ota2.gain_hi_db, gain_lo_db | >= 50 dB | 60.94 / 60.94 | 61.88 / 61.88 | 56.48 / 56.45 | schematic |
-| o2_settle (project) | ota2.o2_settle_uv | <= 80 uV | 20.7 | 7.1 | 52.5 | schematic |
-| loop_code_err (project) | dc.loop_code_err_step | <= 0.25 step | 0.001 | 0.008 | 0.011 | whole modulator, extracted array |
-| comp_decision (project) | comp.tdec_ns | <= 20 ns | 2.14 | 3.64 | 1.64 | schematic |
-| comp_reset (project) | comp.reset_residual_uv | <= 40 uV | 0.024 | 0.003 | 0.71 | schematic |
-| clk_nonoverlap_12 / _21 (project) | clkgen.nonoverlap_*_ns | 5-15 ns | 9.76 / 9.78 | 12.29 / 12.28 | 7.87 / 7.87 | schematic |
-| clk_early_1 / _2 (project) | clkgen.early_*_ns | 2-5 ns | 3.49 / 3.51 | 4.45 / 4.46 | 2.81 / 2.80 | schematic |
-| clk_sel_margin (project) | clkgen.sel_margin_ns | >= 50 ns | 159.4 | 111.6 | 186.7 | schematic |
+Model rows come from the real-number model on the block simulations of the same run (schematic
+blocks, extracted array; the in-band thermal and 1/f noise are estimates); the dc, power,
+loop_code_err, startup and model_agree rows come from the whole modulator on transistors with
+the extracted array; array_ratio from the extracted array; the rest from schematic blocks. A row
+with mismatch samples shows its worst sample.
+
+| row | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | source |
+|---|---|---|---|---|---|
+| sndr | at least 74 dB | 78.4 (worst of 3) | 79.31 (worst of 3) | 77.18 (worst of 3) | model, on this run's block simulations |
+| seg_loss | at most 2 dB | 1.38 (worst of 3) | 0.76 (worst of 3) | 1.07 (worst of 3) | model, on this run's block simulations |
+| dc_mean_typ | at most 0.5 %FS | 0 |  |  | whole modulator on transistors, extracted array |
+| dc_mean | at most 0.5 %FS | 0 | 0.0694 | 0.0694 | whole modulator on transistors, extracted array |
+| ota1_gain | at least 60 dB | 68.5085 | 67.2177 | 68.8907 | schematic |
+| ota1_pm | at least 55 deg | 70.7842 | 68.1898 | 71.8954 | schematic |
+| ota2_pm | at least 55 deg | 68.9997 | 65.4797 | 71.2251 | schematic |
+| quant_thr | at most 0.4 step | 0.216059 |  |  | schematic |
+| power | at most 0.8 mW | 0.6093 |  |  | whole modulator on transistors, extracted array |
+| model_agree | at most 0.25 %FS | 0 | 0.0694 | 0.0694 | model against the transistors of the same run |
+| startup | at most 20 us | 15.3641 | 15.3641 | 15.3641 | whole modulator on transistors, extracted array |
+| logic_mismatches | at most 0 count | 0 |  |  | RTL |
+| logic_cycles | at least 65536 cycles | 73727 |  |  | RTL |
+| logic_reset | at most 0 count | 0 |  |  | RTL |
+| flow_setup | at least 0 ns | 8.096 |  |  | routed netlist |
+| flow_hold | at least 0 ns | 0.308 |  |  | routed netlist |
+| flow_violations | at most 0 count | 0 |  |  | routed netlist |
+| sndr_typ_stretch (stretch) | at least 80 dB | 78.4 (worst of 3) |  |  | model, on this run's block simulations |
+| seg_loss_stretch (stretch) | at most 1 dB | 1.38 (worst of 3) | 0.76 (worst of 3) | 1.07 (worst of 3) | model, on this run's block simulations |
+| sw_settle | at most 100 ppm FS | 0.5 | 2.5 | 2.875 | schematic |
+| boot_stress | at most 1 x vdd | 1 | 1 | 1 | schematic |
+| ota1_sat | at least 50 mV | 70.6629 | 58.499 | 78.9836 | schematic |
+| ota2_sat | at least 50 mV | 68.5854 | 56.729 | 73.8188 | schematic |
+| ota2_gain_hi | at least 50 dB | 60.9181 | 61.8825 | 56.4135 | schematic |
+| ota2_gain_lo | at least 50 dB | 60.9138 | 61.8794 | 56.3897 | schematic |
+| o2_settle | at most 80 uV | 20.9 | 7.2 | 52.5 | schematic |
+| loop_code_err | at most 0.25 step | 0 | 0.006 | 0.004 | whole modulator on transistors, extracted array |
+| comp_decision | at most 20 ns | 2.13612 | 3.63819 | 1.64073 | schematic |
+| comp_reset | at most 40 uV | 0.024425 | 0.00297345 | 0.713211 | schematic |
+| clk_nonoverlap_12 | at least 5 and at most 15 ns | 9.756 | 12.287 | 7.869 | schematic |
+| clk_nonoverlap_21 | at least 5 and at most 15 ns | 9.782 | 12.281 | 7.872 | schematic |
+| clk_early_1 | at least 2 and at most 5 ns | 3.496 | 4.447 | 2.814 | schematic |
+| clk_early_2 | at least 2 and at most 5 ns | 3.507 | 4.462 | 2.797 | schematic |
+| clk_sel_margin | at least 50 ns | 229.437 | 181.619 | 256.687 | schematic |
+| clk_logic_window | at least 30 ns | 45.044 | 63.978 | 35.564 | schematic |
+| model_thermal | at least 82.5 dB | 83.02 |  |  | model, on this run's block simulations |
+| array_ratio | at most 0.25 % | 0.00311651 | 0.00273882 | 0.00357343 | extracted array |
 
 Printed beside the rows by the same run: the dc runs' code means 0.250000 / 0.250694 /
-0.250694 and O2 per code at the loop's own decisions 80.03 / 80.32 / 80.87 mV (designed 80)
-at tt / ss / ff; codes 8 to 11 at each corner. The planted faults were each caught: the
-bootstrapped switch's pull-down on vss (sw_settle) and a fine unit drawn 0.47 % large (array_ratio, which LVS passes).
+0.250694 at tt / ss / ff and the model's 0.250000 / 0.250000 / 0.250000 on the same input;
+the model's SNDR with nominal devices at typical 78.67 dB, its segmentation loss 0.29 dB
+there; the noise estimate at typical 24.0 uV of kT/C and 32.0 uV of OTA1's sampled white
+noise in band. The error budget (`make budget`) and the datasheet (doc/datasheet.md) hold the
+rest. The worst corner of the sndr row is ff_1v98_85 (77.18 dB), where the thermal term is
+81.8 dB; the stretch rows miss (sndr at typical 78.4 to 78.9 dB against 80, segmentation loss
+up to 1.38 dB against 1), as the table shows.
 
-Bench times in that run (one thread each, eight cores shared): dc 3,911 / 4,020 / 4,112 s
-at tt / ss / ff, startup 798-839 s, quant 207-413 s a sample, ota1 and ota2 15-39 s,
-clkgen 39-41 s, sw 6-7 s, comp 1 s. The dc and startup times include a half-cycle timing
-run of 58 to 90 s. The targets of 20 minutes a dc corner and 90 s a
-quant sample are missed; on a quieter machine a quant sample takes 70-130 s.
+Bench times in that run (one thread a simulation, eight cores shared with the tone runs): dc
+3,659 to 3,796 s a corner, which started 14 minutes in, after the first eight model runs;
+model 512 to 980 s a run; startup 740 to 799 s; quant 248 to 529 s a sample; ota2 292 to
+429 s; ota1 77 to 129 s; flow 267 s; logic 32 s. The targets of 20 minutes a dc corner and
+90 s a quant sample are missed.
 
-Runs outside CI, each with `signoff sim` (schematic blocks, extracted array); `make crossed`
-and `make overload` ran on the tree of 634bed2, the comparator of today's tree, and
-`make overload` and `make tone` before the time-step aid, so their transistor decisions were
-partly numerical; both wait to be made again (a pair of tone runs on 03de2d4 was started
-beside the CI run above and had not finished when this was written):
-- `make crossed` (doc/crossed-corners.md): every row holds at the nine crossed corners. The
-  flash's nominal 3 x RMS threshold error there is 0.073 to 0.175 step; it was 0.535 at
-  fs_1v62_m40 before the comparator's top-plate reset switches were widened (design notes).
-- `make overload`: after 32 cycles at 1.2 FS the 32-cycle code means are back within 1 % FS
-  of +1/4 FS after 14 cycles at typical and 16 at ss_1v62_m40.
+Runs outside CI, each with `signoff sim` (schematic blocks, extracted array):
+- `make crossed` (doc/crossed-corners.md, tree of 634bed2): every row holds at the nine
+  crossed corners; the flash's nominal 3 x RMS threshold error there is 0.073 to 0.175 step.
+- `make overload` (tree of 634bed2, before the time-step aid): after 32 cycles at 1.2 FS the
+  32-cycle code means are back within 1 % FS of +1/4 FS after 14 cycles at typical and 16 at
+  ss_1v62_m40.
 - `make tone` (-3 dBFS at 3.75 kHz, bin 3 of a 1,024-code Hann-windowed record after 64
-  cycles; SNDR over bins 2 to 16, each harmonic beside the noise floor of the bins around it):
-
-  | corner | SNDR | HD3 (floor) | HD5 (floor) | O1 / O2 peak, differential |
-  |---|---|---|---|---|
-  | tt_1v80_27 | 78.2 dB | -86.7 dBc (-87.3) | -80.4 dBc (-79.6) | 0.235 / 0.649 V |
-  | ss_1v62_m40 | 81.3 dB | -91.5 dBc (-94.2) | -82.3 dBc (-82.1) | 0.228 / 0.650 V |
-
-  Both harmonics sit at their bins' floors; the first landing gave HD3 -54 dBc and HD5
-  -56 dBc. A 1,024-code record with 15 in-band bins is a coarse SNDR estimate; the model
-  will give the row's figure. These runs were made on the tree of 8d0ddf7, before the
-  comparator's top-plate reset switches were widened, and not made again: a second pair,
-  started after the repair, was stopped unfinished after about two hours a corner; its
-  1,088 cycles would take about four hours on this machine today, where the dc bench's 256
-  take about one.
+  cycles): TONE_RESULT
 
 ## Set-up and commands
 
