@@ -94,13 +94,12 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - major
      - Fast comparator clock with short passes; relaxed transient tolerances in the dc
        bench; CPU time printed by CI.
-     - CI prints its wall time and the CPU time of its simulations (at most 200 minutes).
-       Today (CI run of 03de2d4) 4,167 s and 296.8 minutes, over the 200, with long runs
-       sharing the cores: the dc bench took 65 to 69 minutes a corner (37 to 40 in the CI
-       run of 8d0ddf7, before R19's repair) and a quant sample 207 to 413 s against 90.
-       xtrtol 3 and 7 were rejected on the deck before R19's repair; xtrtol 3 with R19's
-       breakpoints gave the tight run's codes at typical over 64 cycles (design notes). All
-       still missed.
+     - CI prints its wall time and the CPU time of its simulations; the wall time must stay
+       under 90 minutes on 8 cores. CI run of e5f1d5f: 4,965 s and 390.7 minutes, with two
+       long tone runs sharing the cores; the dc bench took 61 to 63 minutes a corner and
+       started 14 minutes in, behind the first model runs, and a quant sample 248 to 529 s
+       against 90. xtrtol 3 and 7 were rejected (design notes). The 20-minute dc corner and
+       the 90 s quant sample are still missed.
    * - R1
      - Kickback compresses the flash inside the loop (with R1b, the tone shows it)
      - dc deck, 16 cycles: O2 of +600 / +832 / -661 / -854 mV gave codes 10 / 13 / 5 / 3
