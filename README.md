@@ -151,7 +151,21 @@ Runs outside CI, each with `signoff sim` (schematic blocks, extracted array):
   32-cycle code means are back within 1 % FS of +1/4 FS after 14 cycles at typical and 16 at
   ss_1v62_m40.
 - `make tone` (-3 dBFS at 3.75 kHz, bin 3 of a 1,024-code Hann-windowed record after 64
-  cycles): TONE_RESULT
+  cycles; SNDR over bins 2 to 16, each harmonic beside the noise floor of the bins around it),
+  on the tree of 90b5314, the transistor run of the whole modulator, and beside it the model
+  on the same input and record with its noise off (tone1024 figures of the CI model run at
+  typical with nominal devices, e5f1d5f, whose netlists differ from 90b5314 only by 0.1 pF of
+  estimated wire on O1):
+
+  | run | SNDR | HD3 (floor) | HD5 (floor) | O1 / O2 peak, differential |
+  |---|---|---|---|---|
+  | transistors, tt_1v80_27 | 82.98 dB | -96.4 dBc (-98.0) | -83.5 dBc (-81.6) | 0.108 / 0.531 V |
+  | model, tt_1v80_27 | 84.36 dB | -95.4 dBc (-89.8) | -88.9 dBc (-84.4) | |
+  | transistors, ss_1v62_m40 | SS_RESULT |
+
+  At typical the model's SNDR is 1.4 dB above the transistors', inside the 3 dB that the
+  comparison allows; neither run has a harmonic 10 dB above its floor, so there is no
+  harmonic to compare. A 1,024-code record with 15 in-band bins is a coarse SNDR estimate.
 
 ## Set-up and commands
 

@@ -395,6 +395,12 @@ the review table) and from the review of the revised plan (R10 to R17).
   ota1, ota2, clkgen and the array with the kit's mismatch switched off in the header, and
   the flash with the sample's.
 
+- **Model against the transistor tone run.** make tone on the tree of 90b5314 (every
+  decision resolved) gave 82.98 dB at typical, HD3 -96.4 dBc and HD5 -83.5 dBc, each within
+  2 dB of its bins' floor. The model on the same input and 1,024-code record with its noise
+  off gave 84.36 dB (CI run of e5f1d5f), 1.4 dB higher. The runs before the time-step aid had
+  given 78.2 dB, so part of that earlier gap was the numerical decisions.
+
 ### Logic (benches logic and flow)
 
 - **The logic's own DAC check fired in Icarus at power-up.** The selects registered at the
