@@ -161,11 +161,12 @@ Runs outside CI, each with `signoff sim` (schematic blocks, extracted array):
   |---|---|---|---|---|
   | transistors, tt_1v80_27 | 82.98 dB | -96.4 dBc (-98.0) | -83.5 dBc (-81.6) | 0.108 / 0.531 V |
   | model, tt_1v80_27 | 84.36 dB | -95.4 dBc (-89.8) | -88.9 dBc (-84.4) | |
-  | transistors, ss_1v62_m40 | SS_RESULT |
+  | transistors, ss_1v62_m40 | 83.84 dB | -94.3 dBc (-92.6) | -85.8 dBc (-87.9) | 0.106 / 0.530 V |
 
   At typical the model's SNDR is 1.4 dB above the transistors', inside the 3 dB that the
   comparison allows; neither run has a harmonic 10 dB above its floor, so there is no
-  harmonic to compare. A 1,024-code record with 15 in-band bins is a coarse SNDR estimate.
+  harmonic to compare. At both corners HD3 and HD5 lie below -80 dBc, within about 2 dB of
+  their bins' floors. A 1,024-code record with 15 in-band bins is a coarse SNDR estimate.
 
 ## Set-up and commands
 

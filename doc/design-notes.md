@@ -399,7 +399,8 @@ the review table) and from the review of the revised plan (R10 to R17).
   decision resolved) gave 82.98 dB at typical, HD3 -96.4 dBc and HD5 -83.5 dBc, each within
   2 dB of its bins' floor. The model on the same input and 1,024-code record with its noise
   off gave 84.36 dB (CI run of e5f1d5f), 1.4 dB higher. The runs before the time-step aid had
-  given 78.2 dB, so part of that earlier gap was the numerical decisions.
+  given 78.2 dB, so part of that earlier gap was the numerical decisions. At ss_1v62_m40 the
+  same transistor run gave 83.84 dB, HD3 -94.3 dBc and HD5 -85.8 dBc.
 
 ### Logic (benches logic and flow)
 
