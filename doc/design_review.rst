@@ -109,10 +109,9 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - Each comparator samples O2 on its own capacitors in phase 2 and subtracts the
        reference on them in phase 1, so O2 is disconnected when the latch fires.
      - dc bench prints loop_mv_per_code from its own waveforms (CI); ``make tone`` at
-       typical and ss_1v62_m40. Today 80.0 / 80.3 / 80.9 mV a code at tt / ss / ff against 80
-       (CI run of 03de2d4); the tone gave HD3 -86.7 / -91.5 dBc and HD5 -80.4 / -82.3 dBc at
-       tt / ss, each at its bin's floor (tree of 8d0ddf7, before R18's and R19's repairs;
-       not made again to its end).
+       typical and ss_1v62_m40. Today 79.6 / 80.3 / 80.3 mV a code at tt / ss / ff against 80
+       (CI run of e5f1d5f); the tone on the tree of 90b5314 gave HD3 -96.4 / -94.3 dBc and
+       HD5 -83.5 / -85.8 dBc at tt / ss, each within about 2 dB of its bins' floor.
    * - R2
      - The quant bench cannot see R1
      - Each comparator had its own 1 kohm / 0.25 pF source; on one shared node the same
