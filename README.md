@@ -77,11 +77,14 @@ wall time was 4,965 s on 8 cores, shared all the while with the two long tone ru
 CPU time was 390.7 minutes. dac_array ended in **SIGNOFF PASS**. jinreq passed all 34 items of
 its table, every row met at every corner, but its fault check failed: the comments-only style
 pass had changed the context lines of fault_circuit_2's patch, which then no longer applied,
-so the verdict was SIGNOFF FAIL. The next commit carries the patch regenerated against the
-same netlist; the fault check on a clean clone of it is recorded below. The other three
-faults were caught: OTA1's tail at half width (model_thermal, 82.33 dB against 82.5 at
-typical), the fine DWA pointer advanced by F (logic_mismatches) and a fine unit drawn 0.47 %
-large (array_ratio). signoff/pending holds no open item.
+so the verdict was SIGNOFF FAIL. Commit 7b20189 carries the patch regenerated against the
+same netlist. `signoff run signoff/jinreq.toml --only faults` on a clean clone of 7b20189
+applied it, and sw_settle failed at all three corners (500,015 ppm FS against 100), as
+model_thermal did under fault_circuit_1 (82.33 dB against 82.5 at typical); that run was
+stopped while it re-ran the clean table for its baseline, so it printed no verdict line. In
+the CI run the other faults were caught: the fine DWA pointer advanced by F
+(logic_mismatches) and a fine unit drawn 0.47 % large (array_ratio). No second whole CI run
+was made after 7b20189. signoff/pending holds no open item.
 
 Model rows come from the real-number model on the block simulations of the same run (schematic
 blocks, extracted array; the in-band thermal and 1/f noise are estimates); the dc, power,
