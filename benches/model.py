@@ -118,12 +118,11 @@ def main():
                                -3)["sndr_db"])
 
         # budget: each impairment alone on the designed loop
-        cycles = SETTLE + RECORD
-        wave = 10 ** (-3 / 20) * np.sin(2 * np.pi * TONE_BIN / RECORD * np.arange(cycles))
-        base = tone(binary, folder, "ideal", ideal, -3)
+        cycles, peak, frequency = SETTLE + RECORD, 10 ** (-3 / 20), TONE_BIN / RECORD
+        codes, dac = run(binary, folder, "budget_ideal", ideal, cycles, peak, frequency, dac=True)
+        base = tone_figures((2 * codes[SETTLE:] - 15) / 15, TONE_BIN, BAND_BIN)
         signal = 10 ** (base["amplitude_dbfs"] / 10)
-        codes, dac = run(binary, folder, "budget_ideal", ideal, cycles, 10 ** (-3 / 20), TONE_BIN / RECORD, dac=True)
-        steps = (wave - dac)[SETTLE:]
+        steps = (peak * np.sin(2 * np.pi * frequency * np.arange(cycles)) - dac)[SETTLE:]
         floor = harmonics((2 * codes[SETTLE:] - 15) / 15)
         terms = {"quantization": in_band_power(tone(binary, folder, "budget_quantization",
                                                     {**ideal, **{f"threshold{k}": params[f"threshold{k}"]
@@ -131,8 +130,7 @@ def main():
 
         # the extracted DAC's error against a straight line through the codes, at the input
         changes = {name: params[name] for name in params if name == "k_in" or name.startswith(("coarse", "fine"))}
-        codes, dac = run(binary, folder, "budget_mismatch", {**ideal, **changes}, cycles, 10 ** (-3 / 20),
-                         TONE_BIN / RECORD, dac=True)
+        codes, dac = run(binary, folder, "budget_mismatch", {**ideal, **changes}, cycles, peak, frequency, dac=True)
         levels = (2 * codes[SETTLE:] - 15) / 15
         error = dac[SETTLE:] - levels * np.dot(dac[SETTLE:], levels) / np.dot(levels, levels)
         terms["mismatch"] = in_band(error) / params["k_in"] ** 2
@@ -142,8 +140,7 @@ def main():
 
         # harmonics that the OTAs' gain against swing and their clipping add
         changes = {name: params[name] for name in params if name.startswith(("out", "gain", "load"))}
-        codes = run(binary, folder, "budget_distortion", {**ideal, **changes}, cycles, 10 ** (-3 / 20),
-                    TONE_BIN / RECORD)
+        codes = run(binary, folder, "budget_distortion", {**ideal, **changes}, cycles, peak, frequency)
         terms["distortion"] = harmonics((2 * codes[SETTLE:] - 15) / 15) - floor
         thermal = (noise["ktc_v2"] + noise["ota_v2"]) / mod.FS ** 2 / blocks.OSR
         flicker = noise["flicker_v2"] / mod.FS ** 2 / blocks.OSR

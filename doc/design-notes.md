@@ -379,10 +379,12 @@ the review table) and from the review of the revised plan (R10 to R17).
   bins. A term below 140 dB of the signal prints as 140.
 - **The loop shrugs off slips in the OTAs.** Looking for a planted fault that moves a model
   figure, OTA1's NMOS cascodes at minimum length dropped its gain to 55 dB and their gates on
-  vbn to 44 dB, and OTA2's PMOS cascode gates on vbn left it unchanged. None moved the
-  model's SNDR by more than a few tenths of a dB, because the integrators' leakage stays far
-  below the noise transfer function's value at the band edge, and the sampled white noise
-  of an OTA does not depend on its gm (the density falls as the bandwidth rises). Folding
+  vbn to 44 dB, and OTA2's PMOS cascode gates on vbn left it unchanged (ota1 and ota2 benches,
+  schematic). The whole model was not run on these slips. By the loop equations the
+  integrators' leakage at 44 dB stays far below the noise transfer function's value at the
+  band edge, and the sampled white noise of an OTA does not depend on its gm (the density
+  rises as the bandwidth falls): with the vbn slip's bench figures the model's thermal term
+  reads 83.3 dB against 83.0 dB (model parameters only, no tone run). Folding
   sinks at L = 1 and current sources at L = 0.5 moved the output common mode by 110 and
   137 mV, which voids the bench. The fault kept is a tail source at half its width: every
   ota1 row holds, the noise factor rises and the thermal term falls below its 82.5 dB.
