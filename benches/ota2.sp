@@ -184,6 +184,21 @@ Be_h  eh0 0 v=v(vbn2)+0.5*(v(eop)+v(eon))-v(vcm)
 Ve_h  eh  eh0 dc {cmc0}
 Le_h  xe.cmc eh 1e6
 
+* Newton start
+* The nodesets put every output at VCM and every folding node near its level, since from the
+* default start ngspice finds none of these operating points by plain Newton and falls back to
+* gmin stepping. The outputs of xa start at an estimate from its own input instead, so that the
+* swing ends and the gain sweep start near their solution. Ba_sp and Ba_sn pull them there only
+* while the nodesets hold sa_p and sa_n, and carry no current afterwards.
+.nodeset v(bop)=0.8 v(bon)=0.8 v(cop)=0.8 v(con)=0.8 v(dop)=0.8 v(don)=0.8 v(eop)=0.8 v(eon)=0.8
+.nodeset v(xa.xp)=0.25 v(xa.xn)=0.25 v(xb.xp)=0.25 v(xb.xn)=0.25 v(xc.xp)=0.25 v(xc.xn)=0.25
+.nodeset v(xd.xp)=0.25 v(xd.xn)=0.25 v(xe.xp)=0.25 v(xe.xn)=0.25
+.nodeset v(sa_p)=0 v(sa_n)=0
+Ba_ep ea_p sa_p v=0.8+0.7*tanh(v(aip,ain)/1.1e-3)
+Ba_sp ea_p aop  i=v(ea_p)-v(aop)
+Ba_en ea_n sa_n v=0.8-0.7*tanh(v(aip,ain)/1.1e-3)
+Ba_sn ea_n aon  i=v(ea_n)-v(aon)
+
 * copy of the sink gate line resistor, to know R for the Norton source
 XRr rr 0 0 sky130_fd_pr__res_high_po W=5 L=1
 Irr 0 rr dc 100u
@@ -242,6 +257,9 @@ let dhe = (cme-vbna)-(oce-vcma)
 let vddv = v(vdd)[0]
 
 * DC at the settled state, phases frozen
+* The DC analyses converge to reltol=1e-6. At the default, Newton stops up to 0.2 mV off along
+* the CM hold, and the swept gains then move by up to 0.2 dB with the starting point.
+option reltol=1e-6
 alter @va_h[dc] = $&dha
 alter @vb_h[dc] = $&dhb
 alter @vc_h[dc] = $&dhc
