@@ -84,14 +84,15 @@ def gain_table(found, bench):
 def measure(folder):
     """Run the blocks that the model reads, at this corner and mismatch sample.
 
-    Returns the raw figures of each run: ota1, ota2, clkgen and array (the extracted element
-    values) at the corner's nominal devices, and quant, the flash of this sample, with the latch
-    that this corner's clkgen makes.
+    Returns the raw figures of each run: ota1, ota2 and clkgen at the corner's nominal devices,
+    array (the extracted element values) and quant (the flash, with the latch that this
+    corner's clkgen makes) of this sample.
     """
     runs = {}
     header = nominal_header(folder)
-    for bench in ("ota1", "ota2", "clkgen", "array"):
+    for bench in ("ota1", "ota2", "clkgen"):
         runs[bench] = run_bench(folder, bench, header=header)
+    runs["array"] = run_bench(folder, "array")
     latch, = need(runs["clkgen"], ["latch_after_p1d_ns"], "clkgen")
     runs["quant"] = run_bench(folder, "quant", {"tlat": f"{latch:.2f}n"})
     return runs
@@ -140,6 +141,13 @@ def parameters(runs, temp_c):
     noise = {"ktc_v2": ktc, "ota_v2": ota, "flicker_v2": one_over_f}
     params["noise_rms"] = math.sqrt(ktc + ota + one_over_f) / mod.FS
     return params, noise
+
+
+def ratio_errors(params):
+    """The array's coarse/fine and Cs/Ci1 ratio errors against the drawn 4 and 1, in percent."""
+    coarse = sum(params[f"coarse{k}"] for k in range(4)) / 4
+    fine = sum(params[f"fine{k}"] for k in range(7)) / 7
+    return {"coarse_fine_err_pct": 100 * (coarse / (4 * fine) - 1), "cs_ci_err_pct": 100 * (params["k_in"] - 1)}
 
 
 def write_params(path, params):

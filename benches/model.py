@@ -14,7 +14,7 @@ from spectrum import power_spectrum, tone_figures
 
 RECORD, SETTLE = 16384, 512
 TONE_BIN, BAND_BIN = 13, 256            # 1.016 kHz; the 20 kHz band ends at bin 256
-DRAWS = 8                               # unit-mismatch draws of the segmentation loss
+DRAWS = 64                              # unit-mismatch draws of the segmentation loss
 FLOOR_DB = 140                          # a budget term too small to resolve prints this
 SOURCES = ["rtl/therm2bin.sv", "rtl/req.sv", "rtl/dwa.sv", "rtl/jinreq_logic.sv",
            "model/jinreq_model.sv", "model/model_run.sv"]
@@ -84,6 +84,14 @@ def term_db(signal, power):
     return FLOOR_DB if power <= signal * 10 ** (-FLOOR_DB / 10) else 10 * math.log10(signal / power)
 
 
+def mean_and_error(values):
+    """Mean of draws and its standard error; one draw's loss spreads about a decibel."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("a mean of draws needs two or more finite values")
+    return float(values.mean()), float(values.std(ddof=1) / math.sqrt(values.size))
+
+
 def amplitude_dbfs():
     text = os.environ.get("MODEL_AMPLITUDE", "-3dBFS").strip()
     value = float(text[:-4] if text.lower().endswith("dbfs") else text)
@@ -116,6 +124,7 @@ def main():
             segmented.append(tone(binary, folder, f"seg{draw}", {**quiet, **seg_weights}, -3)["sndr_db"])
             single.append(tone(binary, folder, f"single{draw}", {**quiet, **single_weights, "single_bank": 1},
                                -3)["sndr_db"])
+        loss, loss_error = mean_and_error(np.array(single) - np.array(segmented))
 
         # budget: each impairment alone on the designed loop
         cycles, peak, frequency = SETTLE + RECORD, 10 ** (-3 / 20), TONE_BIN / RECORD
@@ -160,7 +169,9 @@ def main():
     print(f"hd5_dbc = {full['hd5_dbc']:.2f}")
     print(f"seg_sndr_db = {np.mean(segmented):.2f}")
     print(f"single_sndr_db = {np.mean(single):.2f}")
-    print(f"seg_loss_db = {np.mean(single) - np.mean(segmented):.2f}")
+    print(f"seg_draws = {DRAWS}")
+    print(f"seg_loss_db = {loss:.2f}")
+    print(f"seg_loss_se_db = {loss_error:.2f}")
     print(f"noise_ktc_uv = {1e6 * math.sqrt(noise['ktc_v2'] / blocks.OSR):.2f}")
     print(f"noise_ota_uv = {1e6 * math.sqrt(noise['ota_v2'] / blocks.OSR):.2f}")
     print(f"noise_flicker_uv = {1e6 * math.sqrt(noise['flicker_v2'] / blocks.OSR):.2f}")
@@ -173,6 +184,8 @@ def main():
     for name in ("sndr_db", "hd3_dbc", "hd3_floor_dbc", "hd5_dbc", "hd5_floor_dbc"):
         print(f"tone1024_{name} = {short[name]:.2f}")
     print(f"k_in = {params['k_in']:.6f}")
+    for name, value in blocks.ratio_errors(params).items():
+        print(f"array_{name} = {value:.4f}")
     print(f"latch_after_p1d_ns = {runs['clkgen']['latch_after_p1d_ns']:.2f}")
     return 0
 

@@ -147,3 +147,22 @@ def test_header_without_mismatch_switch_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(bad))
     with pytest.raises(RuntimeError):
         blocks.nominal_header(tmp_path)
+
+
+def test_ratio_errors_of_a_drawn_array():
+    params = {**blocks.ideal_params(), "k_in": 1.002}
+    params.update({f"coarse{k}": 1.01 * 4 / 15 for k in range(4)})
+    errors = blocks.ratio_errors(params)
+    assert errors["coarse_fine_err_pct"] == pytest.approx(1.0)
+    assert errors["cs_ci_err_pct"] == pytest.approx(0.2)
+    params.update({f"fine{k}": 1.01 / 15 for k in range(7)})
+    assert blocks.ratio_errors(params)["coarse_fine_err_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_mean_and_standard_error_of_draws():
+    mean, error = model.mean_and_error([1.0, 2.0, 3.0, 4.0])
+    assert mean == 2.5
+    assert error == pytest.approx(math.sqrt(5 / 3) / 2)
+    for bad in ([1.0], [1.0, float("nan")]):
+        with pytest.raises(ValueError):
+            model.mean_and_error(bad)
