@@ -4,8 +4,9 @@
 Finds the latch edge at this corner as the dc bench does, runs the deck and judges what it
 prints once a cycle. settle_us runs from the supply reaching 90 % to the first cycle from
 which on both output common modes stay within 50 mV of VCM and every 16-cycle window of
-codes ending there has a mean within 1 % FS of the input. Exits non-zero when the
-simulation fails or the loop never settles.
+codes that starts there or later has a mean within 1 % FS of the input; the window slides a
+cycle at a time, so the figure resolves a cycle. cm_settle_us is the common modes' own time.
+Exits non-zero when the simulation fails or the loop never settles.
 """
 import os
 import re
@@ -39,7 +40,9 @@ def startup_deck(edge):
     body = re.sub(r"^\.include\s+(\S+)\s*$", include, "\n".join(lines[1:]), flags=re.M)
     head = (f"* {lines[0]}\n.include {os.environ['SIGNOFF_HEADER']}\n"
             f".include {os.environ['SIGNOFF_NETLIST']}\n")
-    return head + body.replace("\n.control\n", "\n" + mod.breakpoints(edge) + ".control\n", 1)
+    options, step_control = mod.TOLERANCES
+    body = body.replace("\n.control\n", f"\n{mod.breakpoints(edge)}{options}\n.control\n", 1)
+    return head + body.replace("\nset num_threads=1\n", f"\nset num_threads=1\n{step_control}\n", 1)
 
 
 def read_log(log):
@@ -61,8 +64,9 @@ def settling(cm, codes, t90, release, target, vcm):
     """Start-up figures in us from the per-cycle reads of one run.
 
     Cycle n starts at T0 + n T. Row n of cm holds both common modes at the end of the phase 2
-    before it, codes[n] the code decided in its phase 1. A condition is met from the start of
-    the cycle after its last failure. Code windows count only when their first code is
+    before it, codes[n] the code decided in its phase 1. The common modes are met from the
+    start of the cycle after their last failure, the codes from the first cycle of the first
+    window after which no window fails. Code windows count only when their first code is
     decided in a cycle that starts after reset lifts; the codes of earlier cycles follow the
     flash while the integrators are held, so they say nothing of the loop.
     """
@@ -84,9 +88,8 @@ def settling(cm, codes, t90, release, target, vcm):
     cm_bad = np.any(np.abs(cm - vcm) > CM_WINDOW, axis=1)
     y = (2 * codes - 15) / 15
     means = np.convolve(y, np.ones(WINDOW) / WINDOW, mode="valid")    # means[k]: codes k..k+15
-    code_bad = np.ones(cycles, dtype=bool)
-    code_bad[WINDOW - 1:] = np.abs(means - target) > TOLERANCE
-    code_bad[:free + WINDOW - 1] = True
+    code_bad = np.abs(means - target) > TOLERANCE
+    code_bad[:free] = True
 
     def met(bad):
         if bad[-1]:
@@ -97,6 +100,7 @@ def settling(cm, codes, t90, release, target, vcm):
     t_cm, t_code = met(cm_bad), met(code_bad)
     return {
         "settle_us": 1e6 * (max(t_cm, t_code) - t90),
+        "cm_settle_us": 1e6 * (t_cm - t90),
         "reset_hold_us": 1e6 * (release - t90),
         # read once a cycle, so common modes held all through the release count from the
         # first cycle that starts after it

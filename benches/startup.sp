@@ -13,12 +13,11 @@ Vvdd vdd 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd})
 .include benches/jinreq_tb.inc
 Vinp vinp_s 0 {vcm_v + xin*0.4}
 Vinn vinn_s 0 {vcm_v - xin*0.4}
-* KLU (no .noise here) and the dc bench's tolerances
-.options klu reltol=2e-3 chgtol=1e-13
+* the dc bench's tolerances and step control come from benches/startup.py
 .control
 set num_threads=1
 save v(vdd) v(xdut.rst) v(vcm) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(y0) v(y1) v(y2) v(y3) v(vinp_s) v(vinn_s) v(vrefp_s) v(vrefn_s)
-tran 2n 31.5u 0 5n
+tran 2n 31.5u 0 20n
 let cm1 = (v(xdut.o1p) + v(xdut.o1n))/2
 let cm2 = (v(xdut.o2p) + v(xdut.o2n))/2
 meas tran vfinal find v(vdd) at=31u

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import modulator as mod  # noqa: E402
-from startup import read_log, settling  # noqa: E402
+from startup import read_log, settling, startup_deck  # noqa: E402
 
 # a +1/4 FS pattern: codes 9 and 10 with a mean of (2Y - 15)/15 = 1/4 over every 16
 QUARTER = [9, 10, 9, 9, 10, 9, 10, 9, 9, 10, 9, 10, 9, 9, 10, 9]
@@ -38,12 +38,13 @@ def judge(cm, codes, target=0.25):
     return settling(cm, codes, T90, RELEASE, target, VCM)
 
 
-def test_clean_record_settles_at_the_first_full_window_after_release():
+def test_clean_record_settles_with_the_first_cycle_after_release():
     figures = judge(*record())
     assert figures["reset_hold_us"] == pytest.approx(3.0)
-    assert figures["code_settle_after_release_us"] == pytest.approx(1e6 * (start(23) - RELEASE))
+    assert figures["code_settle_after_release_us"] == pytest.approx(1e6 * (start(8) - RELEASE))
     assert figures["cm_settle_after_release_us"] == pytest.approx(1e6 * (start(8) - RELEASE))
-    assert figures["settle_us"] == pytest.approx(1e6 * (start(23) - T90))
+    assert figures["cm_settle_us"] == pytest.approx(1e6 * (start(0) - T90))
+    assert figures["settle_us"] == pytest.approx(1e6 * (start(8) - T90))
 
 
 def test_codes_decided_in_reset_are_not_judged():
@@ -51,12 +52,13 @@ def test_codes_decided_in_reset_are_not_judged():
     assert judge(*record(code_bad=range(8))) == judge(*record())
 
 
-def test_wrong_code_after_release_moves_the_code_figure():
-    figures = judge(*record(code_bad=[20]))
-    assert figures["settle_us"] == pytest.approx(1e6 * (start(36) - T90))
+@pytest.mark.parametrize("bad", [20, 21, 22])
+def test_wrong_code_after_release_moves_the_code_figure_by_a_cycle(bad):
+    figures = judge(*record(code_bad=[bad]))
+    assert figures["settle_us"] == pytest.approx(1e6 * (start(bad + 1) - T90))
 
 
-@pytest.mark.parametrize("cm_bad, code_bad, settled", [([36], [9], 37), ([25], [12], 28)])
+@pytest.mark.parametrize("cm_bad, code_bad, settled", [([36], [9], 37), ([25], [12], 26), ([9], [22], 23)])
 def test_settle_takes_the_later_condition(cm_bad, code_bad, settled):
     figures = judge(*record(cm_bad=cm_bad, code_bad=code_bad))
     assert figures["settle_us"] == pytest.approx(1e6 * (start(settled) - T90))
@@ -65,7 +67,8 @@ def test_settle_takes_the_later_condition(cm_bad, code_bad, settled):
 def test_common_mode_after_release_counts_from_its_last_failure():
     figures = judge(*record(cm_bad=[12]))
     assert figures["cm_settle_after_release_us"] == pytest.approx(1e6 * (start(13) - RELEASE))
-    assert figures["settle_us"] == pytest.approx(1e6 * (start(23) - T90))
+    assert figures["cm_settle_us"] == pytest.approx(1e6 * (start(13) - T90))
+    assert figures["settle_us"] == pytest.approx(1e6 * (start(13) - T90))
 
 
 def test_common_mode_low_side_fails_too():
@@ -119,3 +122,13 @@ def test_log_is_read():
 def test_missing_or_garbled_log_fails(log):
     with pytest.raises(ValueError):
         read_log(log)
+
+
+def test_deck_takes_the_dc_benchs_tolerances_and_aid(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    text = startup_deck(98e-9)
+    options, step_control = mod.TOLERANCES
+    assert text.count(options) == 1 and text.count(step_control) == 1
+    assert text.index(options) < text.index(".control") < text.index(step_control)
+    assert text.count("Vbk") == 4 and ".include netlist/" not in text
