@@ -9,10 +9,12 @@
 #   make crossed   each block's shortest bench at the crossed corners: doc/crossed-corners.md
 #   make -j2 tone  a -3 dBFS tone on transistors at tt and ss_1v62_m40, about five hours
 #   make -j2 overload   1.2 FS for 32 cycles, then the cycles until the codes follow again
+#   make -j6 dc-check   the dc bench against its deck at tight tolerances, every corner, about 2.5 hours
 #   make bench B=ota1 CORNER=ss_1v62_m40    one bench at one corner, while working
 #   make model-sndr CORNER=ss_1v62_m40 AMP=-3dBFS   the model's SNDR at one corner, nominal devices
 #   make budget     the error budget at each corner, from the model runs of the last make test
 #   make datasheet  doc/datasheet.md and its plots, from the last make test
+#   make times      each bench's minutes in the last make test
 #   make flow       the logic through the stock OpenROAD flow, timed at slow and fast
 SHELL    := bash
 PYTHON_EXE ?= python3
@@ -26,7 +28,7 @@ AMP      ?= -3dBFS
 # the d_cosim library of the logic: build/cosim/jinreq_cosim.so
 include rtl/cosim.mk
 
-.PHONY: all build dac-gds typ extract corners bench tone overload model-sndr budget datasheet flow test clean \
+.PHONY: all build dac-gds typ extract corners bench tone overload dc-check model-sndr budget datasheet times flow test clean \
         $(addprefix corner-,$(CORNERS))
 
 all: build
@@ -64,6 +66,9 @@ model-sndr: build
 budget:
 	python3 sweeps/budget.py build/signoff/jinreq
 
+times:
+	python3 sweeps/bench_times.py $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS))
+
 # the logic's stock OpenROAD flow and its timing at the slow and fast corners, a few minutes
 flow:
 	signoff sim $(CONFIG) flow --corner tt_1v80_27 --out build/flow
@@ -97,6 +102,20 @@ tone overload: %: $(addprefix long-%-,$(LONG_CORNERS))
 
 long-tone-% long-overload-%: build
 	signoff sim sweeps/long.toml $(word 2,$(subst -, ,$@)) --corner $* --out build/long/$(word 2,$(subst -, ,$@))_$*
+
+# the dc bench's tolerances judged against its deck at tight tolerances, at every corner
+DC_CHECK_RUNS := $(foreach c,$(CORNERS),dc-check-dc-$(c) dc-check-dc_tight-$(c))
+
+.PHONY: $(DC_CHECK_RUNS)
+
+dc-check: $(DC_CHECK_RUNS)
+	python3 sweeps/dc_check.py $(foreach c,$(CORNERS),build/dc_check/dc_$(c)/spec/dc/$(c) build/dc_check/dc_tight_$(c)/spec/dc_tight/$(c))
+
+dc-check-dc-%: build
+	signoff sim $(CONFIG) dc --corner $* --out build/dc_check/dc_$*
+
+dc-check-dc_tight-%: build
+	signoff sim sweeps/long.toml dc_tight --corner $* --out build/dc_check/dc_tight_$*
 
 test: build
 	mkdir -p build/signoff

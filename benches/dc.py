@@ -4,13 +4,12 @@
 Prints mean_err_pct (|mean of (2Y - 15)/15 over the last 192 codes - 1/4| in % FS), power_mw
 (mean of |V I| of every supply and reference source over those cycles), the code mean, and
 O2 per code at the loop's own decisions, and the worst decision: how far O2 lay outside the
-window of the code it gave. The model then runs the same input with the block figures that
-this run measures at this corner, and agree_pct compares the two code means. Exits non-zero
-when a simulation fails.
+window of the code it gave. Each cycle's code, the O2 it was decided on, and O1 and O2 at the
+end of both phases go to cycles.txt. The model then runs the same input with the block figures that this run measures
+at this corner, and agree_pct compares the two code means. `--tight` runs the transistor deck
+at the tight tolerances that judge the bench's own. Exits non-zero when a simulation fails.
 """
-import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +22,7 @@ CYCLES, KEPT = 256, 192          # the row's run; `--cycles N` shortens a workin
 XIN = 0.25
 STEP = 0.08                      # O2 per code, differential
 SOURCES = {"vvdd": "vdd", "vrefp": "vrefp_s", "vrefn": "vrefn_s", "vcm": "vcm_s", "vcmi": "vcmi_s"}
+READ_BEFORE = 2e-9               # a phase's end: just before the CLK edge that ends it
 
 
 def loop_threshold(o2, codes):
@@ -68,28 +68,51 @@ def code_error(o2, codes):
     return float(np.max(np.maximum(0.0, np.maximum(below, above))))
 
 
+def phase_ends(wave, cycles):
+    """O1 or O2 (time and value columns) at the end of phase 1 and of phase 2 of every cycle.
+
+    Phase 1 of cycle n ends at CLK's fall, T0 + n T + T/2, and its phase 2 at the next rise.
+    """
+    wave = np.asarray(wave, dtype=float)
+    ends = mod.T0 + np.arange(cycles) * mod.T - READ_BEFORE
+    if wave.ndim != 2 or wave.shape[1] < 2 or wave[0, 0] > ends[0] + mod.T / 2 or wave[-1, 0] < ends[-1] + mod.T:
+        raise ValueError("the waveform does not span the run")
+    return np.interp(ends + mod.T / 2, wave[:, 0], wave[:, 1]), np.interp(ends + mod.T, wave[:, 0], wave[:, 1])
+
+
+def corrected_mean(codes, o1_first, o1_last, k_in):
+    """The code mean with I1's change over the window added back, in full-scale units.
+
+    Code n acts on I1 in phase 2 of cycle n, I1 taking k_in (x - y) a cycle, so x equals the
+    mean of y plus I1's change over the window's cycles divided by their number. o1_first is
+    O1 at the end of the phase 2 before the window, o1_last at the end of its last.
+    """
+    codes = np.asarray(codes, dtype=int)
+    if codes.size == 0 or not np.all(np.isfinite([o1_first, o1_last, k_in])) or k_in <= 0:
+        raise ValueError("no codes, or O1 or k_in not a finite positive number")
+    return float(np.mean((2 * codes - 15) / 15) + (o1_last - o1_first) / (mod.FS * k_in * codes.size))
+
+
 def main():
     global CYCLES, KEPT
     if "--cycles" in sys.argv:
         CYCLES = int(sys.argv[sys.argv.index("--cycles") + 1])
         KEPT = CYCLES * 3 // 4
+    tight = "--tight" in sys.argv
     folder = Path(mod.setting("SIGNOFF_DIR"))
     vdd = float(mod.setting("SIGNOFF_VDD"))
     first, stop = mod.T0 + (CYCLES - KEPT) * mod.T, mod.T0 + CYCLES * mod.T
     inputs = mod.dc_input(XIN)
-    saves = " ".join(["v(y0) v(y1) v(y2) v(y3) v(xdut.o2p) v(xdut.o2n)"]
+    saves = " ".join(["v(y0) v(y1) v(y2) v(y3) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)"]
                      + [f"v({node}) i({source})" for source, node in SOURCES.items()])
     control = "\n".join([f"let pw_{s} = v({n})*i({s})\nmeas tran p_{s} avg pw_{s} from={first} to={stop}"
                          for s, n in SOURCES.items()]
                         + [f"wrdata {folder}/y.txt v(y0) v(y1) v(y2) v(y3)",
+                           f"wrdata {folder}/o1.txt v(xdut.o1p)-v(xdut.o1n)",
                            f"wrdata {folder}/o2.txt v(xdut.o2p)-v(xdut.o2n)"])
-    # The model's block runs take a tenth of the transistor run, so they run beside it on a
-    # second core rather than after it, where they would add to the longest run of the sign-off.
-    pool = ThreadPoolExecutor(max_workers=1)
-    measured = pool.submit(blocks.measure, folder)
     try:
         log = mod.run_loop(folder, "dc", f"dc bench: jinreq at +1/4 FS DC, {CYCLES} cycles",
-                           inputs, CYCLES, saves, control)
+                           inputs, CYCLES, saves, control, tight=tight)
     except RuntimeError as failure:
         print(f"Error: the transistor run failed: {failure}")
         return 1
@@ -99,8 +122,13 @@ def main():
     m = float(np.mean((2 * codes - 15) / 15))
     (folder / "codes.txt").write_text(" ".join(map(str, y)) + "\n")
     wave = np.loadtxt(folder / "o2.txt")
-    before = mod.T0 + np.arange(CYCLES) * mod.T - 2e-9        # O2 held, just before the latch edge
+    before = mod.T0 + np.arange(CYCLES) * mod.T - READ_BEFORE  # O2 held, just before the latch edge
     o2 = np.interp(before, wave[:, 0], wave[:, 1])
+    o1_p1, o1_p2 = phase_ends(np.loadtxt(folder / "o1.txt"), CYCLES)
+    o2_p1, o2_p2 = phase_ends(wave, CYCLES)
+    np.savetxt(folder / "cycles.txt", np.column_stack([np.arange(CYCLES), y, o2, o1_p1, o2_p1, o1_p2, o2_p2]),
+               fmt=["%d", "%d"] + ["%.9f"] * 5,
+               header="cycle code o2_decided o1_end_p1 o2_end_p1 o1_end_p2 o2_end_p2 (differential, V)")
     boundary, per_code, overlap = loop_threshold(o2[CYCLES - KEPT:], codes)
 
     power = 0.0
@@ -121,15 +149,17 @@ def main():
     hist = np.bincount(codes, minlength=16)
     print("codes: " + " ".join(f"{k}:{n}" for k, n in enumerate(hist) if n))
 
-    # the model on the same input, noise off
+    # the model on the same input, noise off, after the transistor run: one ngspice at a time
     try:
         binary = model.build(folder)
-        params, _ = blocks.parameters(measured.result(), float(mod.setting("SIGNOFF_TEMP")))
+        params, _ = blocks.parameters(blocks.measure(folder), float(mod.setting("SIGNOFF_TEMP")))
         params["noise_rms"] = 0.0
         model_codes = model.run(binary, folder, "dc_model", params, CYCLES, dc=XIN)[CYCLES - KEPT:]
     except (RuntimeError, ValueError, OSError) as failure:
         print(f"Error: the model half failed: {failure}")
         return 1
+    first = CYCLES - KEPT
+    print(f"code_mean_corrected = {corrected_mean(codes, o1_p2[first - 1], o1_p2[-1], params['k_in']):.6f}")
     model_mean = float(np.mean((2 * model_codes - 15) / 15))
     print(f"model_code_mean = {model_mean:.6f}")
     print(f"agree_pct = {100 * abs(model_mean - m):.4f}")

@@ -12,6 +12,12 @@ T0 = T / 4                      # first rising clock edge, phase 1 of cycle 0
 LEVELS = ("int1", "int2", "flash", "dac", "jinreq")
 FS = 0.8                        # differential full scale, VREFP - VREFN
 
+# Tolerances of every run of the whole modulator, and the tight ones that judge them. The
+# XSPICE devices cut trtol to 1 for the whole circuit; xtrtol 3 takes back a third of the time
+# points, checked against the tight run at every corner (make dc-check).
+TOLERANCES = ".options klu reltol=2e-3 chgtol=1e-13", "set xtrtol=3"
+TIGHT = ".options klu reltol=1e-3", ""
+
 
 def setting(name):
     """A run setting that signoff gives every command bench; a bench run without it must fail."""
@@ -26,23 +32,27 @@ def inline(path):
     return re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), Path(path).read_text())
 
 
+TRST = 1.5e-6                   # reset release of the DC runs
+
+
 def dc_input(xin):
     """Inputs for deck() at a DC level of xin of full scale, with the reset release."""
-    return f""".param xin={xin} trst=1.5u
+    return f""".param xin={xin} trst={TRST:g}
 Vinp vinp_s 0 {{vcm_v + xin*{FS / 2}}}
 Vinn vinn_s 0 {{vcm_v - xin*{FS / 2}}}"""
 
 
-def deck(title, inputs, cycles, saves, control, edge=None, tmax=20e-9):
+def deck(title, inputs, cycles, saves, control, edge=None, tmax=20e-9, tight=False):
     """The modulator in its bench surroundings, run for a number of clock cycles.
 
     inputs: the sources Vinp (node vinp_s) and Vinn (node vinn_s) and the .param lines they
     use, trst (the reset release) among them. saves: the vectors to keep. control: the
     .control lines after the transient. edge: the latch edge after CLK's rise, for the
-    breakpoints about it (latch_edge).
+    breakpoints about it (latch_edge). tight: the tight tolerances, for judging a setting.
     """
     levels = "".join(inline(ROOT / "netlist" / f"{level}.spice") + "\n" for level in LEVELS)
     aid = breakpoints(edge) if edge is not None else ""
+    options, step_control = TIGHT if tight else TOLERANCES
     return f"""* {title}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -54,10 +64,10 @@ Vvdd vdd 0 {{vdd}}
 .ic v(xdut.o1p)=0.8 v(xdut.o1n)=0.8 v(xdut.o2p)=0.8 v(xdut.o2n)=0.8
 .ic v(xdut.xi1.sump)=0.35 v(xdut.xi1.sumn)=0.35 v(xdut.xi2.s2p)=0.35 v(xdut.xi2.s2n)=0.35
 .ic v(xdut.xi1.xota.cmc)=0.65 v(xdut.xi2.xota.cmc)=0.65
-{aid}* KLU (no .noise here), reltol 2e-3 and chgtol 1e-13, checked against tighter tolerances
-.options klu reltol=2e-3 chgtol=1e-13
+{aid}{options}
 .control
 set num_threads=1
+{step_control}
 save {saves}
 tran {min(2e-9, tmax)} {T0 + cycles * T} 0 {tmax}
 {control}
@@ -96,10 +106,10 @@ def latch_edge(folder, inputs):
     return edge
 
 
-def run_loop(folder, name, title, inputs, cycles, saves, control):
+def run_loop(folder, name, title, inputs, cycles, saves, control, tight=False):
     """The latch timing run, then the modulator's run with breakpoints about each latch edge."""
     edge = latch_edge(folder, inputs)
-    return run(folder, name, deck(title, inputs, cycles, saves, control, edge=edge))
+    return run(folder, name, deck(title, inputs, cycles, saves, control, edge=edge, tight=tight))
 
 
 def run(folder, name, text):
