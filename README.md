@@ -55,19 +55,20 @@ and the selects; in phase 2 each integrator takes its charge with its OTA's gain
 output level, is left short of its step by the residue of its phase-2 loop, and clips where
 the OTA's gain runs out.
 
-The model bench (`benches/model.py`) first simulates, at the corner and mismatch sample that
-signoff gives, every block it reads: ota1 and ota2 (gain against output swing, phase-2
-crossover, white noise density, noise bandwidth and noise gain, 1/f noise in band), clkgen
-(the latch delay), the flash (its fifteen thresholds, searched with that latch) and the
-extracted array (every element, Cs and Ci1). In-band noise is an estimate: kT/C of Cs and the
+The model bench (`benches/model.py`) first simulates every block it reads at the corner that
+signoff gives: ota1 and ota2 (gain against output swing, phase-2 crossover, white noise
+density, noise bandwidth and noise gain, 1/f noise in band) and clkgen (the latch delay) with
+nominal devices, and, at the mismatch sample that signoff gives, the flash (its fifteen
+thresholds, searched with that latch) and the extracted array (every element, Cs and Ci1, with
+the sample's coarse/fine and Cs/Ci1 ratio errors printed). In-band noise is an estimate: kT/C of Cs and the
 DAC in both phases, OTA1's white noise sampled over the phase-2 loop's bandwidth, and its 1/f
 noise, added at the input as a seeded Gaussian sequence. SNDR is taken on a -3 dBFS tone at
 bin 13 of 16,384 codes (1.016 kHz) after 512 cycles, with a Hann window, over bins 2 to 256
 (20 kHz), the tone taking three bins. The segmentation loss compares the segmented DAC with a
-15-unit single-bank DWA DAC, each unit drawn with 1 % mismatch from the same eight fixed seeds
-of the sample and the noise off, as the difference of the mean SNDRs. The dc bench runs the
-model on its own input, with the block figures it measures beside its transistor run, and
-compares the code means (agree_pct).
+15-unit single-bank DWA DAC, each unit drawn with 1 % mismatch from the same 64 fixed seeds of
+the sample and the noise off, as the mean of the 64 differences, with its standard error
+printed beside it (seg_loss_se_db). The dc bench runs the model on its own input, with the
+block figures it measures after its transistor run, and compares the code means (agree_pct).
 
 ## Results
 
@@ -190,7 +191,9 @@ runs, and `make datasheet` writes doc/datasheet.md and its plots from that run's
 nominal devices and prints its SNDR. Other targets: `make -j3 corners` (the dc bench at every
 corner), `make extract`, `make dac-gds`, `make flow`, `make crossed`, `make -j2 tone`,
 `make -j2 overload`, `make bench B=ota1 CORNER=ss_1v62_m40` (one bench at one corner, while
-working), `make cosim`, `make clean`.
+working), `make -j6 dc-check` (the dc bench against its own deck at tight tolerances at every
+corner, about two and a half hours), `make times` (each bench's minutes in the last
+`make test`), `make cosim`, `make clean`.
 
 **Required tool: `signoff`.** The project's sign-off is the machine's `signoff` command; the
 project does not wrap or re-implement its checks. Only its last line decides: **only SIGNOFF
@@ -220,8 +223,9 @@ its planted layout fault.
   their measurements (`spectrum.py`, the recovery count in `overload.py`). Each run of the
   whole modulator first finds the latch edge in half a cycle at fine steps and then puts
   breakpoints about it into every cycle, so that the time step resolves each decision.
-- `sweeps/`: configurations outside CI (crossed corners, long runs) and the budget and
-  datasheet writers.
+- `sweeps/`: configurations outside CI (crossed corners, long runs), the budget and datasheet
+  writers, the dc bench's check against its tight run (`dc_check.py`) and the bench times of
+  a sign-off run (`bench_times.py`).
 - `tests/`: tests of the project's own measurements; `tests/cases/` the project's test inputs;
   `tests/faults/` the planted faults.
 - `doc/`: `datasheet.md` and its plots (written by `make datasheet`), `design-notes.md` (each
