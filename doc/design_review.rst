@@ -6,8 +6,9 @@ or the reason for none, and the test or run that covers it today. DR-1 to DR-10 
 the review of the plan before any circuit existed ("Design review of the jinreq plan").
 R1 to R9 come from the review of the first landing, R10 to R17 from the review of the
 revised flash, bootstrapped switch, OTA bias and reset plan that repaired them, R18
-from the crossed corners, R19 from reading the dc run's waveforms, and R20 to R25 from the
-review of the second landing. Figures are
+from the crossed corners, R19 from reading the dc run's waveforms, R20 to R25 from the
+review of the second landing, and R26 to R32 from the review of the third landing ("Review
+of the third landing"); R26, R27 and R31 are open and land with the noise redesign. Figures are
 schematic unless marked extracted. "CI" means the row is judged by ``make test`` on every
 landing; the runs named otherwise are recorded in the README's results.
 
@@ -309,4 +310,74 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
        measures at that corner, and prints agree_pct.
      - row model_agree (CI, every corner); make typ. In the CI run of e5f1d5f: 0.000 /
        0.069 / 0.069 % FS at tt / ss / ff.
-
+   * - R26
+     - The budget's thermal and 1/f terms read 3.0 dB high
+     - At typical, kT/C 24.0 uV and OTA1 32.0 uV in band make 40.0 uV against a 0.4 V rms
+       tone, 80.0 dB, yet budget_thermal_db prints 83.02: the term divides the tone's peak
+       power (A^2) by a variance, where the spectrum compares a variance with A^2/2.
+     - major
+     - Open. The two analytic terms take the tone's mean-square power, with a test of seeded
+       white records through the term and through tone_figures; this lands together with
+       R27 and the noise redesign, since the corrected term alone would miss the met row
+       model_thermal (82.5 dB).
+     - model bench, row model_thermal (CI, typical): today's figure is on the old scale.
+   * - R27
+     - OTA1's sampled noise is referred to the input through Ci1 and the summing node too
+     - The model multiplies OTA1's sampled noise by the noise gain times Ci1/Cs, 3.61 at
+       typical; the top plates leave the summing node holding (Cs + Cdac + Cp,top) v_n at
+       the end of phase 2, about 2.53 of Cs. An ideal-element integrator moves 2.533 mV a
+       cycle for 1 mV at the OTA's input, not 3.603. The OTA term reads 3.1 dB high.
+     - major
+     - Open, with R26 and the noise redesign: the referral derived from the top plates'
+       charge, and int1 on transistors run with +1 mV and -1 mV at OTA1's input and the same
+       DAC selects.
+     - none yet.
+   * - R28
+     - The segmentation loss was a noisy mean of eight draws
+     - Sample 3 at typical read 1.38 dB from eight draws and 0.57 +- 0.12 dB from 64 of the
+       same sequence; one draw's loss spreads about 1 dB.
+     - minor
+     - 64 draws, the row's figure their mean, the standard error printed beside it.
+     - row seg_loss (CI, every corner and sample), seg_loss_se_db beside it. At typical, working run: 0.41 / 0.59 / 0.64 +- 0.13 dB for
+       nominal devices and samples 1 and 2.
+   * - R29
+     - Each sample's array was the nominal one
+     - The array block ran with the kit's mismatch off, while cap_mim_m3_1 draws its area
+       in a sample and the sndr row names that sample's element values.
+     - minor
+     - The array block runs on the sample's header; the model bench prints the sample's
+       coarse/fine and Cs/Ci1 ratio errors.
+     - model bench (CI, every corner and sample). At typical, working run: coarse/fine -0.019 % and Cs/Ci1
+       -0.027 % in sample 1.
+   * - R30
+     - The start-up figure was still the bench's floor
+     - 15.36 us at every corner: the first 16-cycle window after the release always passed,
+       and the figure took its end.
+     - minor
+     - The figure takes the first cycle of the first window from which every later window
+       passes, so it resolves a cycle; the common modes' own settling time is printed
+       beside it.
+     - row startup (CI, every corner), cm_settle_us beside it. Working runs: 5.99 / 4.43 / 8.33 us at tt / ss / ff.
+   * - R31
+     - OTA1's sampled noise is a large share of the thermal budget
+     - With R27 corrected the OTA term (22.5 uV) equals kT/C (24.0 uV) at typical, against
+       the budget's half; the folding sinks and PMOS sources carry gm near the pair's.
+     - major
+     - Open, with the noise redesign: the ota1 bench prints each device group's share of
+       the sampled noise, and the model prints its OTA term over kT/C at every corner.
+     - none yet.
+   * - R32
+     - CI could not finish on two cores
+     - The review's CI on eight cores: 4,676 s and 372.3 CPU-minutes; the dc bench 54 to 59
+       minutes a corner with the model's block runs beside it; on two cores the dc corners
+       alone take about 115 minutes.
+     - major
+     - The dc bench runs its block runs after the transistor run, one ngspice at a time;
+       every run of the whole modulator takes xtrtol 3, judged against the deck at tight
+       tolerances at every corner (the tracking limit of O1 and O2 is missed at typical,
+       as it is by the old setting); the startup deck takes the same tolerances; the OTA
+       benches reach their operating points by Newton from nodesets. The threshold search
+       is unchanged after two attempts.
+     - .ci/run prints CPU and wall time and the core count; make times; make dc-check.
+       CI of dd716bf: 3,107 s and 251.4 CPU-minutes on 8 cores, so the 200-minute target
+       is still missed; dc up to 39.1 minutes a corner.

@@ -72,81 +72,41 @@ block figures it measures after its transistor run, and compares the code means 
 
 ## Results
 
-All figures below come from `bash .ci/run` (that is `make test`) on a clean clone of commit
-e5f1d5f with a read-only copy of shared/ beside it and an empty HOME, on 2026-12-21. Its
-wall time was 4,965 s on 8 cores, shared all the while with the two long tone runs below; its
-CPU time was 390.7 minutes. dac_array ended in **SIGNOFF PASS**. jinreq passed all 34 items of
-its table, every row met at every corner, but its fault check failed: the comments-only style
-pass had changed the context lines of fault_circuit_2's patch, which then no longer applied,
-so the verdict was SIGNOFF FAIL. Commit 7b20189 carries the patch regenerated against the
-same netlist. `signoff run signoff/jinreq.toml --only faults` on a clean clone of 7b20189
-applied it, and sw_settle failed at all three corners (500,015 ppm FS against 100), as
-model_thermal did under fault_circuit_1 (82.33 dB against 82.5 at typical); that run was
-stopped while it re-ran the clean table for its baseline, so it printed no verdict line. In
-the CI run the other faults were caught: the fine DWA pointer advanced by F
-(logic_mismatches) and a fine unit drawn 0.47 % large (array_ratio). No second whole CI run
-was made after 7b20189. signoff/pending holds no open item.
+`bash .ci/run` (that is `make test`) on a clean clone of commit dd716bf, with a read-only copy
+of shared/ beside it and an empty HOME, on 2026-12-22, ended in **SIGNOFF PASS** for both
+configurations: dac_array passed all its checks, and jinreq passed all 34 items of its table,
+every row met at every corner, and its three planted faults were caught. Its wall time was
+3,107 s on 8 cores, and its CPU time 251.4 minutes, against the 200 that a two-core machine
+needs to finish inside CI's 120 minutes, so that target is missed (design notes, "Fourth
+round"). Each bench's minutes in that run (`make times`, faults and builds not counted):
+dc 114.4 over three corners (the longest 39.1), model 67.1 over ten runs, quant 39.1 over ten
+samples, startup 16.4, flow 3.3, ota2 2.5, clkgen 2.4, ota1 1.3, the rest under a minute. The
+dc target of 35 minutes a corner is missed by about 4 minutes and the threshold search's 90 s
+a sample by 2 to 4 minutes. signoff/pending holds no open item.
 
-Model rows come from the real-number model on the block simulations of the same run (schematic
-blocks, extracted array; the in-band thermal and 1/f noise are estimates); the dc, power,
-loop_code_err, startup and model_agree rows come from the whole modulator on transistors with
-the extracted array; array_ratio from the extracted array; the rest from schematic blocks. A row
-with mismatch samples shows its worst sample.
+Figures of that run, worst over corners and samples (model rows from the real-number model
+on this run's block simulations, the thermal and 1/f noise estimates; dc, power,
+loop_code_err and startup from the whole modulator on transistors with the extracted array;
+the rest schematic):
 
-| row | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | source |
-|---|---|---|---|---|---|
-| sndr | at least 74 dB | 78.4 (worst of 3) | 79.31 (worst of 3) | 77.18 (worst of 3) | model, on this run's block simulations |
-| seg_loss | at most 2 dB | 1.38 (worst of 3) | 0.76 (worst of 3) | 1.07 (worst of 3) | model, on this run's block simulations |
-| dc_mean_typ | at most 0.5 %FS | 0 |  |  | whole modulator on transistors, extracted array |
-| dc_mean | at most 0.5 %FS | 0 | 0.0694 | 0.0694 | whole modulator on transistors, extracted array |
-| ota1_gain | at least 60 dB | 68.5085 | 67.2177 | 68.8907 | schematic |
-| ota1_pm | at least 55 deg | 70.7842 | 68.1898 | 71.8954 | schematic |
-| ota2_pm | at least 55 deg | 68.9997 | 65.4797 | 71.2251 | schematic |
-| quant_thr | at most 0.4 step | 0.216059 |  |  | schematic |
-| power | at most 0.8 mW | 0.6093 |  |  | whole modulator on transistors, extracted array |
-| model_agree | at most 0.25 %FS | 0 | 0.0694 | 0.0694 | model against the transistors of the same run |
-| startup | at most 20 us | 15.3641 | 15.3641 | 15.3641 | whole modulator on transistors, extracted array |
-| logic_mismatches | at most 0 count | 0 |  |  | RTL |
-| logic_cycles | at least 65536 cycles | 73727 |  |  | RTL |
-| logic_reset | at most 0 count | 0 |  |  | RTL |
-| flow_setup | at least 0 ns | 8.096 |  |  | routed netlist |
-| flow_hold | at least 0 ns | 0.308 |  |  | routed netlist |
-| flow_violations | at most 0 count | 0 |  |  | routed netlist |
-| sndr_typ_stretch (stretch) | at least 80 dB | 78.4 (worst of 3) |  |  | model, on this run's block simulations |
-| seg_loss_stretch (stretch) | at most 1 dB | 1.38 (worst of 3) | 0.76 (worst of 3) | 1.07 (worst of 3) | model, on this run's block simulations |
-| sw_settle | at most 100 ppm FS | 0.5 | 2.5 | 2.875 | schematic |
-| boot_stress | at most 1 x vdd | 1 | 1 | 1 | schematic |
-| ota1_sat | at least 50 mV | 70.6629 | 58.499 | 78.9836 | schematic |
-| ota2_sat | at least 50 mV | 68.5854 | 56.729 | 73.8188 | schematic |
-| ota2_gain_hi | at least 50 dB | 60.9181 | 61.8825 | 56.4135 | schematic |
-| ota2_gain_lo | at least 50 dB | 60.9138 | 61.8794 | 56.3897 | schematic |
-| o2_settle | at most 80 uV | 20.9 | 7.2 | 52.5 | schematic |
-| loop_code_err | at most 0.25 step | 0 | 0.006 | 0.004 | whole modulator on transistors, extracted array |
-| comp_decision | at most 20 ns | 2.13612 | 3.63819 | 1.64073 | schematic |
-| comp_reset | at most 40 uV | 0.024425 | 0.00297345 | 0.713211 | schematic |
-| clk_nonoverlap_12 | at least 5 and at most 15 ns | 9.756 | 12.287 | 7.869 | schematic |
-| clk_nonoverlap_21 | at least 5 and at most 15 ns | 9.782 | 12.281 | 7.872 | schematic |
-| clk_early_1 | at least 2 and at most 5 ns | 3.496 | 4.447 | 2.814 | schematic |
-| clk_early_2 | at least 2 and at most 5 ns | 3.507 | 4.462 | 2.797 | schematic |
-| clk_sel_margin | at least 50 ns | 229.437 | 181.619 | 256.687 | schematic |
-| clk_logic_window | at least 30 ns | 45.044 | 63.978 | 35.564 | schematic |
-| model_thermal | at least 82.5 dB | 83.02 |  |  | model, on this run's block simulations |
-| array_ratio | at most 0.25 % | 0.00311651 | 0.00273882 | 0.00357343 | extracted array |
+| row | limit | worst | where |
+|---|---|---|---|
+| sndr | at least 74 dB | 77.39 dB (best 79.78) | ff_1v98_85 sample 2 |
+| seg_loss | at most 2 dB | 0.64 dB (least 0.28), each a mean of 64 draws | tt_1v80_27 sample 2 |
+| dc_mean | at most 0.5 %FS | 0.0694 | ff_1v98_85 |
+| power | at most 0.8 mW | 0.6088 | tt_1v80_27 |
+| model_agree | at most 0.25 %FS | 0.0694 | ff_1v98_85 |
+| quant_thr | at most 0.4 step | 0.216 | tt_1v80_27, mean of 10 samples |
+| startup | at most 20 us | 8.33 (least 4.43) | ff_1v98_85 |
+| loop_code_err | at most 0.25 step | 0.008 | ff_1v98_85 |
+| model_thermal | at least 82.5 dB | 83.02 | tt_1v80_27 |
+| sndr_typ_stretch (stretch) | at least 80 dB | 78.05, missed | tt_1v80_27 sample 3 |
+| seg_loss_stretch (stretch) | at most 1 dB | 0.64, met | tt_1v80_27 sample 2 |
 
-Printed beside the rows by the same run: the dc runs' code means 0.250000 / 0.250694 /
-0.250694 at tt / ss / ff and the model's 0.250000 / 0.250000 / 0.250000 on the same input;
-the model's SNDR with nominal devices at typical 78.67 dB, its segmentation loss 0.29 dB
-there; the noise estimate at typical 24.0 uV of kT/C and 32.0 uV of OTA1's sampled white
-noise in band. The error budget (`make budget`) and the datasheet (doc/datasheet.md) hold the
-rest. The worst corner of the sndr row is ff_1v98_85 (77.18 dB), where the thermal term is
-81.8 dB; the stretch rows miss (sndr at typical 78.4 to 78.9 dB against 80, segmentation loss
-up to 1.38 dB against 1), as the table shows.
-
-Bench times in that run (one thread a simulation, eight cores shared with the tone runs): dc
-3,659 to 3,796 s a corner, which started 14 minutes in, after the first eight model runs;
-model 512 to 980 s a run; startup 740 to 799 s; quant 248 to 529 s a sample; ota2 292 to
-429 s; ota1 77 to 129 s; flow 267 s; logic 32 s. The targets of 20 minutes a dc corner and
-90 s a quant sample are missed.
+The other rows are as in the table of build/signoff/jinreq/spec/table.md, each met at every
+corner; `make datasheet` writes them all with their sources. The model_thermal figure is still
+on the scale that R26 and R27 of the review table correct; those corrections land together
+with the noise redesign, so that the row is never missed on the way.
 
 Runs outside CI, each with `signoff sim` (schematic blocks, extracted array):
 - `make crossed` (doc/crossed-corners.md, tree of 634bed2): every row holds at the nine

@@ -428,3 +428,158 @@ the review table) and from the review of the revised plan (R10 to R17).
 - **The common modes jump at reset release at typical**, to 0.893 and 0.902 V in the first
   cycle after it, and are back within 50 mV 3.0 us later; at ss_1v62_m40 they stay inside
   the window. Noted, not changed.
+
+## Fourth round: sign-off time and the estimators
+
+### Where the time goes
+
+The review's CI of f25e477 (eight cores, eleven ngspice processes at its peak) took 372.3
+CPU-minutes: the dc bench 171 over its three corners (the model's block runs ran beside each
+transistor run), the model bench 101 over its ten runs, quant 44 over its ten samples, startup
+37, ota2 13 (every operating point through gmin stepping), and about 6 for everything else.
+In the block runs that the model and dc benches make, the threshold search and ota2 lead: a
+model run at typical, sample 1, spent 22 s building the model, 66 s in ota1, 186 s in ota2,
+65 s in clkgen, 1 s in the array, 270 s in the threshold search (89 decisions) and 11 s in
+its 130 model runs (working run of this round, seven or more processes on the eight cores).
+
+The dc deck at typical (working runs of 16 cycles with the sign-off header and `rusage all`,
+the machine shared) takes 274 accepted and 68 rejected time points a cycle, 5.2 Newton
+iterations a point, and 78 % of its time loading devices; parsing and expansion take 6 s.
+The points sit at the clock's events, counted in ns after CLK's rise:
+
+| span (ns) | points a cycle | events |
+|---|---|---|
+| 0 to 40 | 65 | phase 2 ends, phase 1 begins, the flash's bottom plates step |
+| 80 to 125 | 82 | the sixteen breakpoints about the latch edge, the regeneration |
+| 125 to 200 | 19 | lclk, the selects and the DAC drivers |
+| 380 to 460 | 76 | phase 2 begins, both integrators take their charge |
+| elsewhere | 32 | mostly the 20 ns step limit |
+
+The XSPICE devices set trtol to 1 for the whole circuit, so the step control at the phase
+edges runs seven times tighter than ngspice's default. The breakpoints about the latch edge
+cost few Newton iterations, since their steps are short: with no aid the window takes 4
+points instead of 78, but the iterations fall only 12 %.
+
+### Threshold search (bench quant)
+
+The search makes 60 decisions at typical with nominal devices and 78 to 89 in a mismatch
+sample, each a 272 ns comparator cycle of about 157 accepted points at 3.9 iterations, and
+about 100 of those points follow the fourteen breakpoints that the bench's phase sources set
+each cycle. So a decision costs about 3 s, and a run 3 to 5 minutes against the 90 s target.
+- Attempt 1, a guided search: each decision also read the active comparator's pair and latch
+  differentials, and the next level went where those readings placed the threshold, to a
+  0.8 mV bracket. It took 47 to 55 decisions and 15 to 35 % less time, every threshold within
+  today's 1.6 mV bracket, but a comparator's decision depended on its previous levels by 0.3
+  to 0.75 mV, which forced spacer decisions, and thr_3rms_steps moved by up to 0.027 step
+  with the finer bracket. Not adopted: 180 lines of search heuristics for a quarter of the
+  time, checked at two of the five runs.
+- Attempt 2, phase sources without breakpoints: the six pulse sources became B-sources with
+  tanh edges of the same 0.8 ns 10 to 90 % time. A decision then took 1.3 s, but with no
+  breakpoint the time step walked over the edges at the 10 ns limit and O2 was read up to
+  90 mV from its level (-0.470 V sampled for -0.560 V), so the search never closed (over
+  120 decisions). Rejected.
+The search stays as it was. The 90 s target is missed after these two attempts and the
+earlier ones above (best figure 190 s at typical with nominal devices).
+
+### Estimators
+
+- **The segmentation loss read eight draws** (R28): 1.38 dB at typical in sample 3 of the
+  CI run of e5f1d5f, where one draw's loss spreads about 1 dB. Fix: 64 draws, the row's
+  figure their mean with the standard error printed beside it (seg_loss_se_db). A model run
+  takes a tenth of a second, so the 128 tone runs add about 11 s. At typical: 0.41, 0.59
+  and 0.64 dB, each +- 0.13 dB, for the nominal devices and samples 1 and 2 (working run of
+  the model bench).
+- **Each sample's array was the nominal one** (R29). The array block now runs on the
+  sample's header, and the model bench prints the sample's coarse/fine and Cs/Ci1 ratio
+  errors: -0.019 % and -0.027 % in sample 1 at typical, -0.0002 % and +0.021 % in sample 2.
+- **The start-up figure was still the bench's floor** (R30), 15.36 us at every corner,
+  because the first 16-cycle window after release always passed and the figure took its
+  end. Fix: the figure takes the first cycle of the first window from which every later
+  window passes, so it resolves a cycle, and the common modes' own time is printed beside
+  it (cm_settle_us). At typical the figure is now 5.99 us, set by the common modes (3.0 us
+  after the release); the codes follow 0.64 us after it.
+
+### The dc bench
+
+Each attempt below is a working run of the dc deck at typical over 16 cycles (the machine
+shared), counted by `rusage all`:
+
+| setting | points a cycle | rejected a cycle | iterations a cycle | O2 from the tight run after 16 cycles |
+|---|---|---|---|---|
+| today's (reltol 2e-3, chgtol 1e-13, trtol 1) | 274 | 68 | 1,784 | 0.36 mV |
+| tmax 50 ns | 265 | 70 | 1,767 | 0.39 mV |
+| abstol 1e-10 | 274 | 68 | 1,783 | not compared |
+| xtrtol 2 (itl4 25 alike) | 217 | 40 | 1,331 | 0.43 mV |
+| xtrtol 3 | 191 | 23 | 1,118 | 0.41 mV |
+| xtrtol 3, a smooth LTE aid in place of the breakpoints | 120 | 27 | 980 | not compared |
+| tight: reltol 1e-3, default chgtol, trtol 1 | 724 | 252 | 4,026 | |
+
+The rejections are the step control's own, not Newton failures (itl4 changed nothing), and
+the step limit and abstol hardly matter. The smooth aid, a capacitor driven by a periodic
+bump about the latch edge, did not hold the step down: the window took 4 points, so the
+decisions would be back to numerical. It was rejected. xtrtol 3 cuts the iterations by 37 %
+and keeps the breakpoint aid; with `set xtrtol=3` XSPICE's trtol of 1 is raised to 3 for the
+whole circuit, still tighter than ngspice's default of 7.
+
+The dc bench was then judged against the deck at tight tolerances (reltol 1e-3, the default
+chgtol, trtol 1) over the whole 256-cycle run at each corner (working runs, the tight ones
+2.4 hours each with the machine shared; `make dc-check` makes the same runs):
+
+| corner | worst decisions apart | first code difference | O1 and O2 up to it | corrected means apart |
+|---|---|---|---|---|
+| tt_1v80_27 | 0.000 step | cycle 77, O2 1.18 mV from threshold 10 | 5.65 mV (O1 0.24 mV) | 0.0003 %FS |
+| ss_1v62_m40 | 0.010 step | cycle 1, in reset, O2 0.20 mV from threshold 8 | 0.094 mV | 0.0052 %FS |
+| ff_1v98_85 | 0.000 step | cycle 1, in reset, O2 0.61 mV from threshold 8 | 0.014 mV | 0.0006 %FS |
+
+The limits are 0.02 step, a first difference within 2 mV of a threshold, 1 mV, and 0.01
+%FS. Three of the four hold at every corner; the tracking fails at typical. O2 drifts from
+the tight run by about 0.04 mV a cycle while the codes are equal, growing with the cycle
+count (0.48 mV at cycle 16, 3.6 mV at cycle 64), while O1 stays within 0.24 mV; so the drift
+is int2's charge from cycle to cycle, which the loop absorbs through the codes (O1 stays
+within 0.6 mV over the whole run, with 120 codes different). At ss and ff the first
+difference is a decision taken in reset, where O2 sits on threshold 8, so the tracking
+check covers nothing there. Today's setting does worse against the same tight run: over
+80 cycles at typical, trtol 1 drifted 6.95 mV by cycle 64 (first difference at cycle 71)
+against 3.6 mV for xtrtol 3; xtrtol 3 with the default chgtol tracked within 1.0 mV to cycle
+64 (1.38 mV at cycle 76) but took 1,695 iterations a cycle, no faster than today's 1,784.
+xtrtol 3 is adopted: it meets the decision, threshold and mean limits at every corner,
+tracks the tight run better than the setting it replaces, and takes 37 % fewer iterations.
+The tracking limit stays unmet at typical and is listed as a miss of `make dc-check`.
+
+Each dc run now takes about 61 s for the latch timing run, 36 minutes for the transistor run
+and 4 minutes for the block runs after it, 41 minutes in all with seven to nine processes on
+the eight cores (working runs of the dc bench at the three corners, 2,466 to 2,493 s). On a
+quiet core the transistor run is about 24 minutes (9.05 s a cycle with trtol 1, times 0.63).
+
+The startup bench takes the same tolerances, and its step limit goes from 5 to 20 ns. At
+typical its codes equal the old deck's in every cycle after the release (cycle 3, in reset,
+differs), its common modes agree within 1.6 mV, its figures are equal, and it takes 6.3
+against 10.9 CPU-minutes (working runs). At ss_1v62_m40 and ff_1v98_85 it takes 5.8 and
+5.9 minutes; the old deck was not run there.
+
+### OTA operating points (benches ota1, ota2)
+
+Every DC solution of the ota2 bench fell back to gmin stepping (about 270 fallbacks a run,
+most of them in the gain sweep), because from ngspice's default start Newton got lost in the
+stiff common-mode loop that the B-source hold closes around each OTA (folding nodes at 2.7 V,
+cmc at 1.9 V). Fix: nodesets put the outputs at VCM and the folding nodes at 0.25 V, the
+open-loop copy's outputs start from an estimate driven by its own input (a source that
+carries no current once the nodesets are released), and the DC analyses converge to reltol
+1e-6, since at the default Newton stopped up to 0.2 mV off along the common-mode hold and the
+swept gains moved by up to 0.2 dB with the start. No gmin note remains at the three corners,
+every printed figure is within 0.01 dB, 0.01 deg, 0.1 mV or 1e-4 of the old one, and a run
+takes 36 to 43 s against 153 to 212 s. The ota1 bench had the same fault (526 notes at
+typical); the same fix leaves none at tt and ff and 6 at ss_1v62_m40, every figure within
+the same tolerances, in 22 against 64 s at typical (working runs at the three corners).
+
+### The sign-off's time after this round
+
+CI on a clean clone of dd716bf (8 cores, SIGNOFF PASS for both configurations): 3,107 s wall
+and 251.4 CPU-minutes against 372.3 before, still over the 200 that a two-core machine needs.
+By `make times`: dc 114.4 minutes over three corners (up to 39.1 a corner against 35), model
+67.1 over ten runs, quant 39.1 over ten samples, startup 16.4 (37 before), ota2 2.5 (13
+before). What is left over the target is the threshold search (about 4 minutes in each of 23
+runs, in the quant, model and dc benches) and the dc transistor run. Attempts at the CPU
+target so far: the dc tolerances, the OTA operating points and the startup deck (this
+round, adopted), and the two threshold searches above (rejected). The next lever is the
+threshold search's cost a decision, the breakpoints of its phase sources.
