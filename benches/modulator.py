@@ -14,7 +14,7 @@ FS = 0.8                        # differential full scale, VREFP - VREFN
 
 # Tolerances of every run of the whole modulator, and the tight ones that judge them. The
 # XSPICE devices cut trtol to 1 for the whole circuit; xtrtol 3 takes back a third of the time
-# points, checked against the tight run at every corner (make dc-check).
+# points. make dc-check judges it against the tight run; O2's tracking misses at typical.
 TOLERANCES = ".options klu reltol=2e-3 chgtol=1e-13", "set xtrtol=3"
 TIGHT = ".options klu reltol=1e-3", ""
 
