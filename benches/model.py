@@ -79,6 +79,16 @@ def in_band_power(figures):
     return 10 ** (figures["amplitude_dbfs"] / 10) / 10 ** (figures["sndr_db"] / 10)
 
 
+def signal_power(figures):
+    """The tone's power in full-scale units, the budget's signal."""
+    return 10 ** (figures["amplitude_dbfs"] / 10)
+
+
+def noise_power(v2):
+    """In-band power of white noise of variance v2 (V^2, differential, at the input), full-scale units."""
+    return v2 / mod.FS ** 2 / blocks.OSR
+
+
 def term_db(signal, power):
     """A budget term as signal over its own power, in dB; FLOOR_DB where it does not resolve."""
     return FLOOR_DB if power <= signal * 10 ** (-FLOOR_DB / 10) else 10 * math.log10(signal / power)
@@ -130,7 +140,7 @@ def main():
         cycles, peak, frequency = SETTLE + RECORD, 10 ** (-3 / 20), TONE_BIN / RECORD
         codes, dac = run(binary, folder, "budget_ideal", ideal, cycles, peak, frequency, dac=True)
         base = tone_figures((2 * codes[SETTLE:] - 15) / 15, TONE_BIN, BAND_BIN)
-        signal = 10 ** (base["amplitude_dbfs"] / 10)
+        signal = signal_power(base)
         steps = (peak * np.sin(2 * np.pi * frequency * np.arange(cycles)) - dac)[SETTLE:]
         floor = harmonics((2 * codes[SETTLE:] - 15) / 15)
         terms = {"quantization": in_band_power(tone(binary, folder, "budget_quantization",
@@ -151,8 +161,8 @@ def main():
         changes = {name: params[name] for name in params if name.startswith(("out", "gain", "load"))}
         codes = run(binary, folder, "budget_distortion", {**ideal, **changes}, cycles, peak, frequency)
         terms["distortion"] = harmonics((2 * codes[SETTLE:] - 15) / 15) - floor
-        thermal = (noise["ktc_v2"] + noise["ota_v2"]) / mod.FS ** 2 / blocks.OSR
-        flicker = noise["flicker_v2"] / mod.FS ** 2 / blocks.OSR
+        thermal = noise_power(noise["ktc_v2"] + noise["ota_v2"])
+        flicker = noise_power(noise["flicker_v2"])
 
         # the transistor tone run's input and record, noise off
         short = tone(binary, folder, "tone1024", quiet, -3, record=1024, settle=64, tone_bin=3, band_bin=16)

@@ -166,3 +166,29 @@ def test_mean_and_standard_error_of_draws():
     for bad in ([1.0], [1.0, float("nan")]):
         with pytest.raises(ValueError):
             model.mean_and_error(bad)
+
+
+def white_records(sigma, count=20, n=model.RECORD, k=model.TONE_BIN):
+    """Seeded records of a -3 dBFS coherent tone plus white noise of standard deviation sigma, and that noise alone."""
+    rng = np.random.default_rng(5)
+    tone = 10 ** (-3 / 20) * np.sin(2 * np.pi * k * np.arange(n) / n + 0.4)
+    noises = [sigma * rng.standard_normal(n) for _ in range(count)]
+    return [tone + noise for noise in noises], noises
+
+
+def test_budget_noise_term_reads_as_the_spectrum():
+    # white noise of known sigma: the budget's analytic term against what tone_figures reads in band
+    sigma = 1e-4
+    records, _ = white_records(sigma)
+    figures = [tone_figures(y, model.TONE_BIN, model.BAND_BIN) for y in records]
+    read = -10 * math.log10(np.mean([10 ** (-f["sndr_db"] / 10) for f in figures]))
+    term = model.term_db(model.signal_power(figures[0]), model.noise_power((sigma * model.mod.FS) ** 2))
+    assert term == pytest.approx(read, abs=0.2)
+
+
+def test_budget_simulated_terms_share_the_scale():
+    # the in-band power of a simulated term is the variance's in-band share, as the analytic terms are
+    sigma = 1e-4
+    _, noises = white_records(sigma)
+    share = np.mean([model.in_band(noise) for noise in noises]) / (sigma ** 2 / blocks.OSR)
+    assert 10 * math.log10(share) == pytest.approx(0, abs=0.2)
