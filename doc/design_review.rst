@@ -7,10 +7,11 @@ the review of the plan before any circuit existed ("Design review of the jinreq 
 R1 to R9 come from the review of the first landing, R10 to R17 from the review of the
 revised flash, bootstrapped switch, OTA bias and reset plan that repaired them, R18
 from the crossed corners, R19 from reading the dc run's waveforms, R20 to R25 from the
-review of the second landing, and R26 to R32 from the review of the third landing ("Review
-of the third landing"); R26, R27 and R31 are open and land with the noise redesign. Figures are
-schematic unless marked extracted. "CI" means the row is judged by ``make test`` on every
-landing; the runs named otherwise are recorded in the README's results.
+review of the second landing, R26 to R32 from the review of the third landing ("Review
+of the third landing"), and R33 from an issue on the documents; R27 and R31 are open and
+land with the noise redesign. Figures are schematic unless marked extracted. "CI" means
+the row is judged by ``make test`` on every landing; the runs named otherwise are recorded
+in the README's results.
 
 Severity: blocking (a locked row or the loop's function fails), major (a budget of the
 architecture fails, or a row fails at a corner or crossing), minor (margin or method).
@@ -381,3 +382,10 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
      - .ci/run prints CPU and wall time and the core count; make times; make dc-check.
        CI of dd716bf: 3,107 s and 251.4 CPU-minutes on 8 cores, so the 200-minute target
        is still missed; dc up to 39.1 minutes a corner.
+   * - R33
+     - The top netlist's logic library path is not usable as shipped
+     - A deck that includes netlist/jinreq.spice loads $ROOT/build/cosim/jinreq_cosim.so
+       literally: ngspice does not expand $ROOT, so d_cosim fails to load.
+     - minor
+     - The README says to replace $ROOT with the checkout's path.
+     - none: a document change.

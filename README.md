@@ -46,6 +46,10 @@ DWA pointers; the code and the selects keep following the flash, so the DAC neve
 | y3..y0 | out | quantizer code Y, 0..15; the DAC value is 2Y - 15 units |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
+netlist/jinreq.spice names the logic library as $ROOT/build/cosim/jinreq_cosim.so (built by
+`make cosim`). A deck that includes it must replace $ROOT with the checkout's path, because
+ngspice does not expand it.
+
 ## The model
 
 The real-number model (`model/jinreq_model.sv`) is the loop's equations around the product's
