@@ -16,6 +16,7 @@ RECORD, SETTLE = 16384, 512
 TONE_BIN, BAND_BIN = 13, 256            # 1.016 kHz; the 20 kHz band ends at bin 256
 DRAWS = 64                              # unit-mismatch draws of the segmentation loss
 FLOOR_DB = 140                          # a budget term too small to resolve prints this
+MEAN_SQUARE = 0.5                       # the spectrum reads a sine of peak A as A^2, its mean square A^2/2
 SOURCES = ["rtl/therm2bin.sv", "rtl/req.sv", "rtl/dwa.sv", "rtl/jinreq_logic.sv",
            "model/jinreq_model.sv", "model/model_run.sv"]
 
@@ -62,26 +63,26 @@ def tone(binary, folder, name, params, amplitude_dbfs, record=RECORD, settle=SET
 
 
 def in_band(sequence, band_bin=BAND_BIN):
-    """In-band power of a record, full-scale units, by the same window and scale as the tone."""
-    return float(power_spectrum(sequence)[2:band_bin + 1].sum())
+    """In-band mean-square power of a record, full-scale units, by the same window as the tone."""
+    return MEAN_SQUARE * float(power_spectrum(sequence)[2:band_bin + 1].sum())
 
 
 def harmonics(sequence, tone_bin=TONE_BIN, band_bin=BAND_BIN):
-    """Power in the lobes of the in-band harmonics of the tone."""
+    """Mean-square power in the lobes of the in-band harmonics of the tone."""
     power = power_spectrum(sequence)
     bins = [h * tone_bin + k for h in range(2, band_bin // tone_bin + 1) for k in (-1, 0, 1)
             if h * tone_bin + 1 <= band_bin]
-    return float(power[bins].sum())
+    return MEAN_SQUARE * float(power[bins].sum())
 
 
 def in_band_power(figures):
     """Signal power over SNDR: the in-band noise and distortion of a tone run, in full-scale units."""
-    return 10 ** (figures["amplitude_dbfs"] / 10) / 10 ** (figures["sndr_db"] / 10)
+    return signal_power(figures) / 10 ** (figures["sndr_db"] / 10)
 
 
 def signal_power(figures):
-    """The tone's power in full-scale units, the budget's signal."""
-    return 10 ** (figures["amplitude_dbfs"] / 10)
+    """The tone's mean-square power in full-scale units, the budget's signal."""
+    return MEAN_SQUARE * 10 ** (figures["amplitude_dbfs"] / 10)
 
 
 def noise_power(v2):

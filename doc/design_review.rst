@@ -263,7 +263,7 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
        noise gain; the model adds the sampled noise beside kT/C, each an estimate.
      - model bench at every corner and sample (CI, rows sndr and model_thermal); make budget.
        In the CI run of e5f1d5f: kT/C 24.0 / 19.8 / 28.1 uV and OTA1 32.0 / 27.0 / 36.4 uV
-       in band at tt / ss / ff, thermal term 83.0 / 84.6 / 81.8 dB.
+       in band at tt / ss / ff.
    * - R21
      - Thresholds known at typical timing only
      - The quant deck fixes the latch 80 ns after p1d; clkgen gives 107 ns at ss_1v62_m40 and
@@ -314,14 +314,13 @@ architecture fails, or a row fails at a corner or crossing), minor (margin or me
    * - R26
      - The budget's thermal and 1/f terms read 3.0 dB high
      - At typical, kT/C 24.0 uV and OTA1 32.0 uV in band make 40.0 uV against a 0.4 V rms
-       tone, 80.0 dB, yet budget_thermal_db prints 83.02: the term divides the tone's peak
+       tone, 80.0 dB, yet budget_thermal_db printed 83.02: the term divided the tone's peak
        power (A^2) by a variance, where the spectrum compares a variance with A^2/2.
      - major
-     - Open. The two analytic terms take the tone's mean-square power, with a test of seeded
-       white records through the term and through tone_figures; this lands together with
-       R27 and the noise redesign, since the corrected term alone would miss the met row
-       model_thermal (82.5 dB).
-     - model bench, row model_thermal (CI, typical): today's figure is on the old scale.
+     - Every budget term is mean square. model_thermal now misses (80.01 dB, listed open);
+       its planted fault catches nothing until the redesign.
+     - tests of seeded white records through the terms; make budget's power sum; row
+       model_thermal (CI, typical).
    * - R27
      - OTA1's sampled noise is referred to the input through Ci1 and the summing node too
      - The model multiplies OTA1's sampled noise by the noise gain times Ci1/Cs, 3.61 at

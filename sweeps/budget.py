@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Error budget at each corner from the model bench's runs of the last signoff run."""
+import math
 import sys
 from pathlib import Path
 
@@ -38,7 +39,14 @@ def table(runs):
         if missing:
             raise RuntimeError(f"the model run at {missing[0]} printed no {name}")
         lines.append(f"| {term} | " + " | ".join(f"{runs[key][name]:.1f}" for key in keys) + f" | {what} |")
+    lines.append("| sum of the terms | " + " | ".join(f"{power_sum_db(runs[key]):.1f}" for key in keys)
+                 + " | the six terms above added as powers, beside the total |")
     return "\n".join(lines)
+
+
+def power_sum_db(run):
+    """The terms, each tone over its own power, added as powers: a tone over their sum."""
+    return -10 * math.log10(sum(10 ** (-run[name] / 10) for _, name, _ in TERMS[:-1]))
 
 
 def main():

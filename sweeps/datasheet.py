@@ -35,14 +35,15 @@ PORTS = """| port | direction | function |
 
 
 def rows():
-    """Every row of both configurations: name -> (limit text, unit, source, stretch)."""
+    """Every row of both configurations: name -> (limit text, unit, source, stretch, (min, max))."""
     found = {}
     for files in CONFIGS.values():
         for name in files:
             for spec in tomllib.loads((ROOT / name).read_text()).get("spec", []):
                 limit = " and ".join(f"{'at least' if key == 'min' else 'at most'} {spec[key]:g}"
                                      for key in ("min", "max") if key in spec)
-                found[spec["name"]] = (limit, spec.get("unit", ""), source(spec), spec.get("stretch", False))
+                found[spec["name"]] = (limit, spec.get("unit", ""), source(spec), spec.get("stretch", False),
+                                       (spec.get("min", -math.inf), spec.get("max", math.inf)))
     return found
 
 
@@ -80,9 +81,12 @@ def values(folder):
 
 
 def results_table(limits, measured):
-    lines = ["| row | limit | " + " | ".join(CORNERS) + " | source |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
-    for name, (limit, unit, origin, stretch) in limits.items():
+    lines = ["| row | limit | " + " | ".join(CORNERS) + " | source | status |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for name, (limit, unit, origin, stretch, (low, high)) in limits.items():
         cells = []
+        every = [value for got in measured.get(name, {}).values() for value, _ in got]
+        status = "not measured" if not every else "met" if all(low <= v <= high for v in every) else "missed"
         for corner in CORNERS:
             got = measured.get(name, {}).get(corner)
             if not got:
@@ -94,8 +98,18 @@ def results_table(limits, measured):
         if not any(cells):
             cells = ["not measured"] + [""] * (len(CORNERS) - 1)
         label = f"{name} (stretch)" if stretch else name
-        lines.append(f"| {label} | {limit} {unit} | " + " | ".join(cells) + f" | {origin} |")
+        lines.append(f"| {label} | {limit} {unit} | " + " | ".join(cells) + f" | {origin} | {status} |")
     return "\n".join(lines)
+
+
+def open_items():
+    """The rows of signoff/pending, each with its reason."""
+    text = (ROOT / "signoff" / "pending").read_text()
+    found = [line.split(None, 1) for line in text.splitlines() if line.strip() and not line.lstrip().startswith("#")]
+    if not found:
+        return "signoff/pending holds no open item.\n"
+    return "Open items, as signoff/pending lists them:\n\n" + "".join(
+        f"- {key}: {rest[0] if rest else ''}\n" for key, *rest in found)
 
 
 def run_folder(folder, corner):
@@ -240,14 +254,17 @@ The plots come from the model with the parameters of that run.
 ## Results
 
 The worst corner of the sndr row is {worst}. A row with mismatch samples shows its worst sample.
+A missed row that is not a stretch row stands in signoff/pending.
 
 {results_table(limits, measured)}
 
+{open_items()}
 ## Error budget
 
-Each term is the SNDR that the model gives with that impairment alone on the designed loop
-(-3 dBFS, 20 kHz, {model.RECORD} points); {model.FLOOR_DB} dB means the term is too small to
-resolve. The thermal and 1/f terms are estimates.
+Each term is the tone's mean-square power over the in-band power of that impairment alone on
+the designed loop (-3 dBFS, 20 kHz, {model.RECORD} points), on the sndr row's scale;
+{model.FLOOR_DB} dB means the term is too small to resolve. The thermal and 1/f terms are
+estimates from .noise and kT/C. The last row adds the six terms as powers, beside the total.
 
 {budget}
 

@@ -583,3 +583,30 @@ runs, in the quant, model and dc benches) and the dc transistor run. Attempts at
 target so far: the dc tolerances, the OTA operating points and the startup deck (this
 round, adopted), and the two threshold searches above (rejected). The next lever is the
 threshold search's cost a decision, the breakpoints of its phase sources.
+
+## Fifth round: the budget's scale
+
+- **The budget's thermal and 1/f terms read 3.01 dB high** (R26). The spectrum reads a sine
+  of peak A as A^2 and white noise of variance s^2 as 2 s^2. The budget divided the tone's
+  A^2 by the variance that .noise and kT/C give, for its two analytic terms, while its
+  simulated terms (quantization, mismatch, settling, distortion) took both powers from the
+  spectrum and were right. No test passed noise of known SNR through a term, and the sndr
+  row, measured on the codes, never uses them. Fix: every term in mean square, the tone's
+  A^2/2 over each impairment's in-band variance. Twenty seeded records of a -3 dBFS tone with
+  white noise of 1e-4 FS read 89.18 dB in band by tone_figures, where the thermal term's
+  formula gave 92.05 dB and now gives 89.04; the in-band power of the noise alone stood
+  2.93 dB above its variance's share and now -0.08 dB (tests of the model bench).
+  `make budget` now adds the six terms as powers beside the total: 78.2 against 78.7 dB at
+  typical, where the old scale gave 80.2. In the model bench at typical with nominal devices
+  (working run), model_thermal reads 80.01 dB against its 82.5 (83.02 before) and the 1/f
+  term 91.30 dB (94.31); sndr, seg_loss and the simulated terms are unchanged, and no
+  circuit changed. The row stands in signoff/pending until the noise redesign. The thermal
+  terms quoted in the third round above are on the old scale.
+- **The planted fault aimed at model_thermal can catch nothing while that row is missed.**
+  OTA1's tail at half width takes the figure to 79.32 dB, and under it no other model row
+  crosses its limit (fault copy, nominal devices: sndr 77.49 / 79.43 / 76.85 dB at tt / ss /
+  ff, seg_loss at most 0.56 dB), nor does an ota1 row at the three corners; the dc and
+  startup benches were not run under it. Each budget of the architecture that the slip moves
+  is either missed without it (thermal total, OTA1's share, 1/f, total) or not crossed
+  (settling, 140 to 137 dB against 92), so no new row could catch it either. The fault stays
+  aimed at model_thermal and stands in signoff/pending until the redesign meets that row.
