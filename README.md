@@ -76,17 +76,19 @@ block figures it measures after its transistor run, and compares the code means 
 
 ## Results
 
-`bash .ci/run` (that is `make test`) on a clean clone of commit dd716bf, with a read-only copy
-of shared/ beside it and an empty HOME, on 2026-12-22, ended in **SIGNOFF PASS** for both
-configurations: dac_array passed all its checks, and jinreq passed all 34 items of its table,
-every row met at every corner, and its three planted faults were caught. Its wall time was
-3,107 s on 8 cores, and its CPU time 251.4 minutes, against the 200 that a two-core machine
-needs to finish inside CI's 120 minutes, so that target is missed (design notes, "Fourth
-round"). Each bench's minutes in that run (`make times`, faults and builds not counted):
-dc 114.4 over three corners (the longest 39.1), model 67.1 over ten runs, quant 39.1 over ten
-samples, startup 16.4, flow 3.3, ota2 2.5, clkgen 2.4, ota1 1.3, the rest under a minute. The
-dc target of 35 minutes a corner is missed by about 4 minutes and the threshold search's 90 s
-a sample by 2 to 4 minutes. signoff/pending holds no open item.
+`bash .ci/run` (that is `make test`) on a clean clone of commit c9533a4, with a read-only copy
+of shared/ beside it and an empty HOME, on 2026-12-22, exited 0. dac_array ended in **SIGNOFF
+PASS**. jinreq ended in **SIGNOFF OPEN**, so it is not signed off: 33 of the 34 items of its
+table passed, every gating row met at every corner but model_thermal, and two of its three planted
+faults were caught. Both open items stand in signoff/pending: model_thermal, missed at
+80.01 dB against 82.5, and the planted fault fault_circuit_1, which is aimed at that row and
+so can catch nothing while the row is missed. The wall time was 3,071 s on 8 cores, and the
+CPU time 257.7 minutes, against the 200 that a two-core machine needs to finish inside CI's
+120 minutes, so that target is missed (design notes, "Fourth round"). Each bench's minutes in
+that run (`make times`, faults and builds not counted): dc 120.0 over three corners (the
+longest 40.1), model 59.2 over ten runs, quant 45.8 over ten samples, startup 17.4, flow 3.4,
+clkgen 2.5, ota2 2.3, ota1 1.1, the rest under a minute. The dc target of 35 minutes a corner
+and the threshold search's 90 s a sample are missed.
 
 Figures of that run, worst over corners and samples (model rows from the real-number model
 on this run's block simulations, the thermal and 1/f noise estimates; dc, power,
@@ -103,14 +105,19 @@ the rest schematic):
 | quant_thr | at most 0.4 step | 0.216 | tt_1v80_27, mean of 10 samples |
 | startup | at most 20 us | 8.33 (least 4.43) | ff_1v98_85 |
 | loop_code_err | at most 0.25 step | 0.008 | ff_1v98_85 |
-| model_thermal | at least 82.5 dB | 83.02 | tt_1v80_27 |
+| model_thermal | at least 82.5 dB | 80.01, **missed** (signoff/pending) | tt_1v80_27 |
 | sndr_typ_stretch (stretch) | at least 80 dB | 78.05, missed | tt_1v80_27 sample 3 |
 | seg_loss_stretch (stretch) | at most 1 dB | 0.64, met | tt_1v80_27 sample 2 |
 
 The other rows are as in the table of build/signoff/jinreq/spec/table.md, each met at every
-corner; `make datasheet` writes them all with their sources. The model_thermal figure is still
-on the scale that R26 and R27 of the review table correct; those corrections land together
-with the noise redesign, so that the row is never missed on the way.
+corner; `make datasheet` writes them all with their sources. Every term of the error budget
+(`make budget`) is the tone's mean-square power, A^2/2, over that impairment's in-band power,
+the sndr row's scale. At typical the thermal term is 80.0 dB: kT/C 24.01 uV and OTA1's
+sampled white noise 32.02 uV in band. The 1/f term is 91.3 dB. At ss_1v62_m40 the thermal
+term is 81.5 to 81.6 dB and at ff_1v98_85 78.8 dB. Added as powers, the six terms lie within
+0.54 dB of the model's total in each of the ten model runs. OTA1's share is still referred to
+the input by the noise gain times Ci1/Cs, which reads it high (R27, open). model_thermal waits
+for the noise redesign.
 
 Runs outside CI, each with `signoff sim` (schematic blocks, extracted array):
 - `make crossed` (doc/crossed-corners.md, tree of 634bed2): every row holds at the nine

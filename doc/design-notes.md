@@ -596,17 +596,21 @@ threshold search's cost a decision, the breakpoints of its phase sources.
   white noise of 1e-4 FS read 89.18 dB in band by tone_figures, where the thermal term's
   formula gave 92.05 dB and now gives 89.04; the in-band power of the noise alone stood
   2.93 dB above its variance's share and now -0.08 dB (tests of the model bench).
-  `make budget` now adds the six terms as powers beside the total: 78.2 against 78.7 dB at
-  typical, where the old scale gave 80.2. In the model bench at typical with nominal devices
-  (working run), model_thermal reads 80.01 dB against its 82.5 (83.02 before) and the 1/f
+  In the model bench at typical with nominal devices (working run, and the same in the CI
+  run of c9533a4), model_thermal reads 80.01 dB against its 82.5 (83.02 before) and the 1/f
   term 91.30 dB (94.31); sndr, seg_loss and the simulated terms are unchanged, and no
-  circuit changed. The row stands in signoff/pending until the noise redesign. The thermal
-  terms quoted in the third round above are on the old scale.
+  circuit changed. `make budget` now adds the six terms as powers beside the total: on the
+  CI run of c9533a4 the sum lies 0.13 dB above to 0.54 dB below the total over the ten
+  model runs (78.25 against 78.67 dB at typical, nominal devices, where the old scale gave
+  80.2), within 0.5 dB but at ss_1v62_m40 sample 3. The row stands in signoff/pending until
+  the noise redesign. The thermal terms quoted in the third round above are on the old
+  scale.
 - **The planted fault aimed at model_thermal can catch nothing while that row is missed.**
-  OTA1's tail at half width takes the figure to 79.32 dB, and under it no other model row
-  crosses its limit (fault copy, nominal devices: sndr 77.49 / 79.43 / 76.85 dB at tt / ss /
-  ff, seg_loss at most 0.56 dB), nor does an ota1 row at the three corners; the dc and
-  startup benches were not run under it. Each budget of the architecture that the slip moves
+  OTA1's tail at half width takes the figure to 79.31 dB (fault check of the CI run of
+  c9533a4), and under it no other model row crosses its limit (working runs of a faulted
+  copy, nominal devices: sndr 77.49 / 79.43 / 76.85 dB at tt / ss / ff, seg_loss at most
+  0.56 dB), nor does an ota1 row at the three corners; the dc and startup benches were not
+  run under it. Each budget of the architecture that the slip moves
   is either missed without it (thermal total, OTA1's share, 1/f, total) or not crossed
   (settling, 140 to 137 dB against 92), so no new row could catch it either. The fault stays
   aimed at model_thermal and stands in signoff/pending until the redesign meets that row.
