@@ -2,6 +2,7 @@
 """Writes doc/datasheet.md and its plots from the last signoff run and the model it calibrated."""
 import csv
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -35,7 +36,7 @@ PORTS = """| port | direction | function |
 
 
 def rows():
-    """Every row of both configurations: name -> (limit text, unit, source, stretch, (min, max))."""
+    """Every row of both configurations: name -> (limit text, unit, source, stretch, about)."""
     found = {}
     for files in CONFIGS.values():
         for name in files:
@@ -43,7 +44,7 @@ def rows():
                 limit = " and ".join(f"{'at least' if key == 'min' else 'at most'} {spec[key]:g}"
                                      for key in ("min", "max") if key in spec)
                 found[spec["name"]] = (limit, spec.get("unit", ""), source(spec), spec.get("stretch", False),
-                                       (spec.get("min", -math.inf), spec.get("max", math.inf)))
+                                       spec.get("about", ""))
     return found
 
 
@@ -80,13 +81,28 @@ def values(folder):
     return found
 
 
-def results_table(limits, measured):
+def statuses(folder):
+    """Each row's status as signoff's table of the run gives it, keyed by the row's about text."""
+    found = {}
+    for config in CONFIGS:
+        path = folder / config / "spec" / "table.md"
+        if not path.exists():
+            raise RuntimeError(f"{path} is missing: run make test first")
+        for line in path.read_text().splitlines()[2:]:
+            cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line)[1:-1]]
+            if cells:
+                # the source column says what each figure comes from, so the netlist's words go
+                found[cells[0].replace("\\|", "|")] = re.sub(r" on the [\w ]+?(?= \(|$)", "", cells[-1])
+    return found
+
+
+def results_table(limits, measured, status):
     lines = ["| row | limit | " + " | ".join(CORNERS) + " | source | status |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
-    for name, (limit, unit, origin, stretch, (low, high)) in limits.items():
+    for name, (limit, unit, origin, stretch, about) in limits.items():
+        if about not in status:
+            raise RuntimeError(f"signoff's table of the run has no row {name}")
         cells = []
-        every = [value for got in measured.get(name, {}).values() for value, _ in got]
-        status = "not measured" if not every else "met" if all(low <= v <= high for v in every) else "missed"
         for corner in CORNERS:
             got = measured.get(name, {}).get(corner)
             if not got:
@@ -98,7 +114,7 @@ def results_table(limits, measured):
         if not any(cells):
             cells = ["not measured"] + [""] * (len(CORNERS) - 1)
         label = f"{name} (stretch)" if stretch else name
-        lines.append(f"| {label} | {limit} {unit} | " + " | ".join(cells) + f" | {origin} | {status} |")
+        lines.append(f"| {label} | {limit} {unit} | " + " | ".join(cells) + f" | {origin} | {status[about]} |")
     return "\n".join(lines)
 
 
@@ -253,10 +269,10 @@ The plots come from the model with the parameters of that run.
 
 ## Results
 
-The worst corner of the sndr row is {worst}. A row with mismatch samples shows its worst sample.
-A missed row that is not a stretch row stands in signoff/pending.
+The worst corner of the sndr row is {worst}. A row with mismatch samples shows its worst sample;
+its status is signoff's, and a missed row that is not a stretch row stands in signoff/pending.
 
-{results_table(limits, measured)}
+{results_table(limits, measured, statuses(folder))}
 
 {open_items()}
 ## Error budget

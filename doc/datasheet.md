@@ -40,8 +40,8 @@ The plots come from the model with the parameters of that run.
 
 ## Results
 
-The worst corner of the sndr row is ff_1v98_85. A row with mismatch samples shows its worst sample.
-A missed row that is not a stretch row stands in signoff/pending.
+The worst corner of the sndr row is ff_1v98_85. A row with mismatch samples shows its worst sample;
+its status is signoff's, and a missed row that is not a stretch row stands in signoff/pending.
 
 | row | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | source | status |
 |---|---|---|---|---|---|---|
@@ -62,8 +62,8 @@ A missed row that is not a stretch row stands in signoff/pending.
 | flow_setup | at least 0 ns | 8.096 |  |  | routed netlist | met |
 | flow_hold | at least 0 ns | 0.308 |  |  | routed netlist | met |
 | flow_violations | at most 0 count | 0 |  |  | routed netlist | met |
-| sndr_typ_stretch (stretch) | at least 80 dB | 78.05 (worst of 3) |  |  | model, on this run's block simulations | missed |
-| seg_loss_stretch (stretch) | at most 1 dB | 0.64 (worst of 3) | 0.58 (worst of 3) | 0.57 (worst of 3) | model, on this run's block simulations | met |
+| sndr_typ_stretch (stretch) | at least 80 dB | 78.05 (worst of 3) |  |  | model, on this run's block simulations | missed (stretch) |
+| seg_loss_stretch (stretch) | at most 1 dB | 0.64 (worst of 3) | 0.58 (worst of 3) | 0.57 (worst of 3) | model, on this run's block simulations | met (stretch) |
 | sw_settle | at most 100 ppm FS | 0.5 | 2.5 | 2.875 | schematic | met |
 | boot_stress | at most 1 x vdd | 1 | 1 | 1 | schematic | met |
 | ota1_sat | at least 50 mV | 70.6629 | 58.499 | 78.9836 | schematic | met |
